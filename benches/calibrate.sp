@@ -1,0 +1,40 @@
+Whole front end calibrating itself from a 1 us supply ramp, 10 mV on the shunt
+.include circuits/sense_afe.spice
+.include benches/logic.inc
+.param tramp=1u vin_cal=0.01 tzero=22u tend=26u
+
+* supply, reference, clock and power-down
+Vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+Vreference vref_source 0 0.3
+Rreference vref_source vref 10
+Vclock clock_source 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
+Xclock clk clock_source vdd 0 sg13g2_buf_1
+Xpd pd 0 vdd 0 sg13g2_buf_1
+
+* shunt: 10 mV through calibration and the first reading, then 0 mV
+Vshunt shunt_hi 0 pwl(0 {vin_cal} {tzero} {vin_cal} {tzero+10n} 0)
+Rshunt_p shunt_hi sensep 1
+Rshunt_n 0 sensen 1
+Xadc out 0 cap_cmim w=36.5u l=36.5u
+
+Xdut vdd 0 vref sensep sensen pd out trim5 trim4 trim3 trim2 trim1 trim0 half cal open cmpclk cmp rstn sense_afe
+Xdone_load done_load done vdd 0 sg13g2_inv_1
+
+.tran 5n {tend}
+.meas tran done_s when v(done)={0.5*vdd} rise=1
+.meas tran out_signal avg v(out) from={tzero-0.5u} to={tzero-0.1u}
+.meas tran sense_signal avg v(sensep,sensen) from={tzero-0.5u} to={tzero-0.1u}
+.meas tran out_zero avg v(out) from={tend-0.5u} to={tend-0.1u}
+.meas tran vref_pin avg v(vref) from={tend-0.5u} to={tend-0.1u}
+
+.control
+run
+let done_us = done_s * 1e6
+let out_error_mv = abs(out_signal - (20 * sense_signal + vref_pin)) * 1000
+let offset_uv = abs(out_zero - vref_pin) / 20 * 1e6
+let high = 0.5 * v(vdd)[length(time) - 1]
+let last = length(time) - 1
+let code = 32 * (v(trim5)[last] gt high) + 16 * (v(trim4)[last] gt high) + 8 * (v(trim3)[last] gt high) + 4 * (v(trim2)[last] gt high) + 2 * (v(trim1)[last] gt high) + (v(trim0)[last] gt high)
+print done_us out_error_mv offset_uv code
+.endc
+.end

@@ -1,0 +1,36 @@
+Loop phase margin with the unit-level network and 2 pF on OUT
+.include circuits/sense_afe.spice
+.include benches/board.inc
+
+* The top is wired out here so that a probe can sit between S_FB and the OTA's INN.
+Xhi hi vdd 0 sg13g2_tiehi
+Xlo lo vdd 0 sg13g2_tielo
+Xbias vdd 0 lo vref pbias pdac bias
+Xpor vdd 0 rstn por
+Xcore vdd 0 lo pbias pdac inp inn_ota out hi lo lo lo lo lo lo core
+Xcomparator vdd 0 lo out vref cmp comparator
+Xswitches vdd 0 lo lo lo lo sensep sensen r1a r3a tapn tapp inn_switch inp calswitch
+Xnetwork r1a r3a tapn tapp out vref 0 resnet
+Xwire_inp inp 0 cparasitic c=15f
+Xwire_inn inn_ota 0 cparasitic c=15f
+Xwire_tapp tapp 0 cparasitic c=20f
+Xwire_tapn tapn 0 cparasitic c=20f
+
+* Middlebrook voltage injection. The OTA gate is far higher in impedance than the
+* network, so the loop gain is -v(inn_switch)/v(inn_ota).
+Vprobe inn_ota inn_switch dc 0 ac 1
+
+.control
+op
+ac dec 40 1k 1g
+let loop_gain = -v(inn_switch) / v(inn_ota)
+let loop_db = db(loop_gain)
+let loop_phase = 180 / pi * cph(loop_gain)
+meas ac crossover when loop_db = 0
+meas ac phase_at find loop_phase at = crossover
+let pm_deg = 180 + phase_at
+let crossover_mhz = crossover / 1e6
+meas ac dc_loop_db find loop_db at = 1k
+print pm_deg crossover_mhz
+.endc
+.end

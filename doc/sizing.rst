@@ -1,0 +1,162 @@
+Sizing by inversion factor
+==========================
+
+Every sg13_lv device in the front end is sized from its drain current, its
+length and the inversion factor we choose for it, as in Chart Oriented CAD Tool
+for CMOS Transistor Sizing, section 3:
+
+.. math::
+
+   I_F = \frac{I_D}{2 n K_p (W/L) U_T^2}
+
+Weak inversion is I_F below 0.1, strong inversion is above 10, and moderate
+inversion lies between. Once I_D, L and I_F are fixed, the width follows as
+W = I_D L / (2 n K_p U_T^2 I_F), so all we need from the kit is the slope
+factor n and the transconductance parameter K_p for each type and length. U_T is
+kT/q at the corner's temperature (25.86 mV at 27 C).
+
+Extracting n and K_p
+--------------------
+
+``sizing/sweep.py`` runs ngspice DC sweeps of sg13_lv_nmos and sg13_lv_pmos
+with W = 1 um (one finger) and twelve lengths from 0.13 to 10 um. Source and
+bulk sit at the rail, the drain sits at VDD/2 from its rail, and the gate
+drive is swept from -0.3 V to VDD in 5 mV steps. ID, gm, gds and the gate
+capacitance are read from the PSP operating point of each device
+(``@n.xm0.nsg13_lv_nmos[gm]`` and so on). PSP's own cgg leaves out the gate
+overlap, which at 0.13 um is larger than the intrinsic part, so we store
+cgg + cgsol + cgdol and compute fT = gm / (2 pi C_gg) from it. This matches
+PSP's fug.
+
+The three corners are those of the sign-off configuration.
+
+======== ========= ======= =======
+Corner   Models    VDD     Temp
+======== ========= ======= =======
+tt       mos_tt    1.2 V   27 C
+ss_cold  mos_ss    1.08 V  0 C
+ff_hot   mos_ff    1.32 V  100 C
+======== ========= ======= =======
+
+Far below threshold, where leakage sets the current, PSP's gm stops following
+the slope of ids, and gm/ID there climbs past 1/U_T or collapses. The sweep script
+drops every row up to the last one where gm differs from d(ids)/dVgs by more
+than 2%. The gate drive starts at -0.3 V because the long NMOS devices at
+ff_hot only reach the weak-inversion plateau below 0 V.
+
+``sizing/ekv.py`` fits each length on its own. The slope factor comes from
+the weak-inversion plateau, n = 1 / (U_T max gm/ID). For the specific current
+I_spec = 2 n K_p (W/L) U_T^2 we use the closed form of the EKV charge model,
+
+.. math::
+
+   \frac{g_m n U_T}{I_D} = g = \frac{\sqrt{1 + 4 I_F} - 1}{2 I_F},
+   \qquad I_F = \frac{1 - g}{g^2}
+
+It has the same weak- and strong-inversion limits as the interpolation in
+Enz, Krummenacher and Vittoz, "An Analytical MOS Transistor Model Valid in All
+Regions of Operation and Dedicated to Low-Voltage and Low-Current
+Applications", and differs from it by about 2% at I_F = 1. Each point with g
+between 0.3 and 0.9 (I_F from about 0.12 to 8) gives its own estimate
+I_D (g^2 / (1 - g)), and I_spec is their geometric mean. This window keeps
+velocity saturation and leakage out of the fit. K_p then follows from I_spec,
+n and the drawn W/L, so it already contains the kit's offset between drawn and
+effective dimensions.
+
+The extraction refuses a sweep it cannot trust and raises ``SweepError`` (a
+ValueError). This happens for a missing or empty file, fewer than 20 points,
+NaN, ID that does not rise strictly along the sweep (shuffled rows), currents
+beyond 10 mA per um of width (uA read as A), gm/ID above 1/U_T, n above 3, a
+plateau that spans less than a decade of ID, and a sweep that never reaches
+strong inversion.
+
+The extracted values at tt are listed below. Short devices have a higher n
+and, for NMOS, a lower K_p.
+
+====== ======= ============== ======= ==============
+L (um) n nmos  K_p nmos       n pmos  K_p pmos
+====== ======= ============== ======= ==============
+0.13   1.402   268 uA/V^2     1.492   178 uA/V^2
+0.5    1.246   435 uA/V^2     1.259   144 uA/V^2
+1      1.228   467 uA/V^2     1.226   144 uA/V^2
+2      1.220   481 uA/V^2     1.212   142 uA/V^2
+10     1.217   494 uA/V^2     1.205   138 uA/V^2
+====== ======= ============== ======= ==============
+
+Tables
+------
+
+``sizing/tables.py`` writes two files under ``sizing/data``. ``ekv.csv`` holds
+n, K_p and the gm/ID peak for every corner, type and length.
+``lookup.csv`` holds the figures of merit on a 1-2-5 grid of I_F from 0.01 to
+100, interpolated in log I_F along each sweep.
+
+========= ===============================================================
+Column    Meaning
+========= ===============================================================
+gm_id     gm/ID in 1/V
+gm_gds    intrinsic gain at \|Vds\| = VDD/2
+ft_hz     gm / (2 pi C_gg), overlap included
+vgs_v     gate drive (Vsg for PMOS) that gives this I_F
+========= ===============================================================
+
+A cell is blank where the sweep does not reach that I_F. This happens at
+I_F = 100 for the shortest devices, whose current at full gate drive stays
+below 100 I_spec. Note that gm/gds at high I_F is taken at VDD/2 and drops
+fast once the gate drive passes the drain voltage.
+
+The charts below show the same curves at tt for five lengths.
+
+.. image:: sizing_nmos.png
+
+.. image:: sizing_pmos.png
+
+Sizing a block
+--------------
+
+A block's devices are listed in ``sizing/tables/BLOCK.csv`` with the columns
+``device,type,role,id_a,l_um,if,fingers``. The current is in A and belongs to
+one device line with all its fingers, and L is in um. Each sized line in
+``circuits/BLOCK.spice`` ends with the marker ``[size NAME]``, where NAME is the
+row's device. Several lines can share one row, as the two halves of a pair do.
+
+``python -m sizing.apply`` computes W from n and K_p at tt and writes it into
+the w= of every marked line. The rules are:
+
+- L must lie between 0.13 and 10 um. Between swept lengths, n and log K_p are
+  interpolated linearly in log L.
+- The l= on the line must equal the row's l_um, and ng times m on the line must
+  equal the row's fingers.
+- Each finger is rounded to the 10 nm grid and must be at least 0.15 um wide.
+- w= follows the kit's convention. With ng it is the total of the ng fingers of
+  one instance, and with m it is the width of one of the m copies.
+- w=, l=, ng= and m= must be literal numbers on the marked line.
+
+As an example, a PMOS input device carrying 10 uA at L = 1 um and I_F = 0.5
+needs W = 10 uA x 1 um / (2 x 1.226 x 144 uA/V^2 x (25.86 mV)^2 x 0.5) =
+84.7 um. With ng=4 each finger is 21.17 um, so the line gets w=84.68u.
+``lookup.csv`` gives this device gm/ID = 23.4 /V and gm/gds = 409.
+
+A row without a marker, a marker without a row and a table without a
+netlist are errors, and then nothing is written. ``--check`` writes nothing,
+lists the lines that would change and exits with 1 if there are any. Rerunning
+apply on its own output changes nothing.
+
+Rerunning
+---------
+
+The sweep needs ngspice and ``PDK_ROOT``, and it takes about 1 s of ngspice
+CPU time for all three corners. The commands run from the repository root.
+
+.. code-block:: sh
+
+   .venv/bin/python -m sizing.sweep      # sizing/data/CORNER_TYPE.csv
+   .venv/bin/python -m sizing.tables     # sizing/data/ekv.csv, lookup.csv
+   .venv/bin/python -m sizing.charts     # doc/sizing_nmos.png, doc/sizing_pmos.png
+   .venv/bin/python -m sizing.apply --check
+   .venv/bin/python -m pytest tests/test_ekv.py tests/test_apply.py
+
+``tests/test_ekv.py`` checks the extraction against a synthetic EKV curve with
+known n and K_p, and checks that the committed tables match the committed
+sweeps. ``tests/test_apply.py`` sizes a small netlist in ``tests/cases/sizing``
+against hand-computed widths and runs ``--check`` on the committed circuits.

@@ -1,0 +1,1 @@
+"""Sizing of sg13_lv devices by EKV inversion factor."""

@@ -1,0 +1,294 @@
+"""Write w= into the marked device lines of circuits/BLOCK.spice from sizing/tables/BLOCK.csv."""
+
+import argparse
+import csv
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from sizing import ekv
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLE_COLUMNS = ("device", "type", "role", "id_a", "l_um", "if", "fingers")
+GRID_UM = 0.01
+MIN_FINGER_UM = 0.15
+CORNER = "tt"
+
+MARKER = re.compile(r"\[size\s+([^\]\s]+)\s*\]")
+PARAMETER = re.compile(r"(?<![^\s])(\w+)\s*=\s*(\S+)")
+INLINE_COMMENT = re.compile(r"\s\$")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+         "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
+
+
+class SizingError(ValueError):
+    """A table, netlist or parameter file that apply refuses to act on."""
+
+
+@dataclass(frozen=True)
+class Row:
+    device: str
+    mos_type: str
+    id_a: float
+    l_um: float
+    inversion: float
+    fingers: int
+
+
+@dataclass(frozen=True)
+class Change:
+    path: Path
+    line_number: int
+    device: str
+    old: str
+    new: str
+
+
+def spice_number(text):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise SizingError(f"'{text}' is not a SPICE number")
+    value = float(match.group(1))
+    suffix = (match.group(2) or "").lower()
+    return value * SCALE.get(suffix, 1.0)
+
+
+def format_um(value_um):
+    return f"{value_um:.2f}".rstrip("0").rstrip(".") + "u"
+
+
+# EKV parameters
+
+def read_parameters(path, corner=CORNER):
+    """{type: [(l_um, n, kp, temp_c), ...]} sorted by L, for one corner."""
+    try:
+        lines = [line for line in Path(path).read_text().splitlines()
+                 if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise SizingError(f"cannot read EKV parameters {path}: {error.strerror}") from None
+    table = {}
+    for row in csv.DictReader(lines):
+        if row.get("corner") != corner:
+            continue
+        try:
+            entry = (float(row["l_um"]), float(row["n"]), float(row["kp_a_v2"]), float(row["temp_c"]))
+        except (KeyError, TypeError, ValueError):
+            raise SizingError(f"{path}: unreadable row {row}") from None
+        table.setdefault(row["type"], []).append(entry)
+    if not table:
+        raise SizingError(f"{path} has no rows for corner {corner}")
+    return {mos_type: sorted(entries) for mos_type, entries in table.items()}
+
+
+def interpolate(parameters, mos_type, l_um):
+    """n, Kp and UT at length L, linear in log L for n and log Kp."""
+    entries = parameters.get(mos_type)
+    if not entries:
+        raise SizingError(f"no EKV parameters for {mos_type}")
+    lengths = [entry[0] for entry in entries]
+    if not lengths[0] - 1e-9 <= l_um <= lengths[-1] + 1e-9:
+        raise SizingError(f"L = {l_um:g} um is outside the swept {lengths[0]:g} to {lengths[-1]:g} um")
+    upper = next(i for i, length in enumerate(lengths) if length >= l_um - 1e-9)
+    lower = max(upper - 1, 0)
+    (l_low, n_low, kp_low, temp_c), (l_high, n_high, kp_high, _) = entries[lower], entries[upper]
+    if upper == lower or math.isclose(l_high, l_um, rel_tol=1e-9):
+        return n_high, kp_high, ekv.thermal_voltage(temp_c)
+    weight = math.log(l_um / l_low) / math.log(l_high / l_low)
+    n = n_low + weight * (n_high - n_low)
+    kp = math.exp(math.log(kp_low) + weight * (math.log(kp_high) - math.log(kp_low)))
+    return n, kp, ekv.thermal_voltage(temp_c)
+
+
+def total_width_um(row, parameters):
+    """W = ID L / (2 n Kp UT^2 I_F), over all fingers."""
+    n, kp, ut = interpolate(parameters, row.mos_type, row.l_um)
+    return row.id_a * row.l_um / (2 * n * kp * ut**2 * row.inversion)
+
+
+# sizing tables
+
+def read_table(path):
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"cannot read {path}: {error.strerror}") from None
+    reader = csv.DictReader(line for line in text.splitlines() if line.strip())
+    if tuple(reader.fieldnames or ()) != TABLE_COLUMNS:
+        raise SizingError(f"{path}: columns must be {','.join(TABLE_COLUMNS)}")
+
+    rows = {}
+    for number, record in enumerate(reader, start=2):
+        where = f"{path}:{number}"
+        device = (record["device"] or "").strip()
+        if not re.fullmatch(r"[\w.-]+", device):
+            raise SizingError(f"{where}: bad device name '{device}'")
+        if device in rows:
+            raise SizingError(f"{where}: device {device} appears twice")
+        mos_type = (record["type"] or "").strip()
+        if mos_type not in ("nmos", "pmos"):
+            raise SizingError(f"{where}: type must be nmos or pmos, not '{mos_type}'")
+        try:
+            id_a, l_um, inversion = (float(record[name]) for name in ("id_a", "l_um", "if"))
+            fingers = int(record["fingers"])
+        except (TypeError, ValueError):
+            raise SizingError(f"{where}: id_a, l_um, if and fingers must be numbers") from None
+        if not all(math.isfinite(value) and value > 0 for value in (id_a, l_um, inversion)) or fingers < 1:
+            raise SizingError(f"{where}: id_a, l_um, if and fingers must be positive")
+        if id_a > 0.1:
+            raise SizingError(f"{where}: id_a = {id_a:g} A, the column is in A")
+        rows[device] = Row(device, mos_type, id_a, l_um, inversion, fingers)
+    return rows
+
+
+# netlists
+
+@dataclass
+class DeviceLine:
+    line_number: int
+    text: str
+    name: str
+
+
+def marked_lines(path):
+    lines = path.read_text().splitlines(keepends=True)
+    found = []
+    for index, line in enumerate(lines):
+        if line.lstrip().startswith("*"):
+            continue
+        match = MARKER.search(line)
+        if match:
+            found.append(DeviceLine(index + 1, line, match.group(1)))
+    return lines, found
+
+
+def split_comment(line):
+    match = INLINE_COMMENT.search(line)
+    return (line[:match.start()], line[match.start():]) if match else (line, "")
+
+
+def resized_line(device_line, row, parameters, path):
+    where = f"{path}:{device_line.line_number}"
+    code, comment = split_comment(device_line.text)
+    tokens = code.split()
+    model = f"sg13_lv_{row.mos_type}"
+    if model not in (token.lower() for token in tokens):
+        raise SizingError(f"{where}: [size {row.device}] is a {row.mos_type} row but the line has no {model}")
+
+    values = {}
+    for key, value in PARAMETER.findall(code):
+        try:
+            values[key.lower()] = spice_number(value)
+        except SizingError as error:
+            raise SizingError(f"{where}: {key}={value}: {error}") from None
+    if "w" not in values or "l" not in values:
+        raise SizingError(f"{where}: w= and l= must be on the line with the marker")
+    if not math.isclose(values["l"] * 1e6, row.l_um, rel_tol=1e-6):
+        raise SizingError(f"{where}: l = {values['l'] * 1e6:g} um but the table says {row.l_um:g} um")
+    ng = int(round(values.get("ng", 1)))
+    copies = int(round(values.get("m", 1)))
+    if ng * copies != row.fingers:
+        raise SizingError(f"{where}: ng*m = {ng * copies} but the table says {row.fingers} fingers")
+
+    # The finger is put on the grid, and w= then carries the ng fingers of one
+    # instance as the kit's w does, but only one of the m copies.
+    finger_steps = round(total_width_um(row, parameters) / row.fingers / GRID_UM)
+    if finger_steps * GRID_UM < MIN_FINGER_UM - 1e-9:
+        raise SizingError(f"{where}: {row.device} needs {finger_steps * GRID_UM:.2f} um a finger, "
+                          f"below the {MIN_FINGER_UM} um minimum (lower I_F or raise L)")
+    width_um = finger_steps * ng * GRID_UM
+    if math.isclose(values["w"] * 1e6, width_um, abs_tol=GRID_UM / 10):
+        return None
+
+    key_value = next(match for match in PARAMETER.finditer(code) if match.group(1).lower() == "w")
+    new_code = code[:key_value.start(2)] + format_um(width_um) + code[key_value.end(2):]
+    return key_value.group(2), format_um(width_um), new_code + comment
+
+
+def shown(path):
+    """The path relative to the working folder where it lies inside it, for shorter messages."""
+    try:
+        return Path(path).resolve().relative_to(Path.cwd())
+    except ValueError:
+        return Path(path)
+
+
+def plan(tables_dir, circuits_dir, parameters):
+    """Every change that the tables ask of the netlists, and every error found."""
+    errors, changes, rewritten = [], [], {}
+    tables_dir, circuits_dir = shown(tables_dir), shown(circuits_dir)
+    tables = {path.stem: path for path in sorted(Path(tables_dir).glob("*.csv"))}
+    circuits = {path.stem: path for path in sorted(Path(circuits_dir).glob("*.spice"))}
+
+    for block in sorted(set(tables) | set(circuits)):
+        try:
+            rows = read_table(tables[block]) if block in tables else {}
+        except SizingError as error:
+            errors.append(str(error))
+            continue
+        if block not in circuits:
+            errors.append(f"{tables[block]}: no circuit {Path(circuits_dir) / (block + '.spice')}")
+            continue
+
+        path = circuits[block]
+        lines, marked = marked_lines(path)
+        used = set()
+        for device_line in marked:
+            row = rows.get(device_line.name)
+            if row is None:
+                errors.append(f"{path}:{device_line.line_number}: marker [size {device_line.name}] "
+                              f"has no row in {Path(tables_dir) / (block + '.csv')}")
+                continue
+            used.add(row.device)
+            try:
+                result = resized_line(device_line, row, parameters, path)
+            except SizingError as error:
+                errors.append(str(error))
+                continue
+            if result:
+                old, new, text = result
+                lines[device_line.line_number - 1] = text
+                changes.append(Change(path, device_line.line_number, row.device, old, new))
+        for device in sorted(set(rows) - used):
+            errors.append(f"{tables[block]}: row {device} has no [size {device}] marker in {path}")
+        if any(change.path == path for change in changes):
+            rewritten[path] = "".join(lines)
+    return changes, rewritten, errors
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--check", action="store_true",
+                        help="list the lines that would change and fail if there are any")
+    parser.add_argument("--tables", type=Path, default=ROOT / "sizing" / "tables")
+    parser.add_argument("--circuits", type=Path, default=ROOT / "circuits")
+    parser.add_argument("--ekv", type=Path, default=ROOT / "sizing" / "data" / "ekv.csv")
+    args = parser.parse_args(argv)
+
+    try:
+        parameters = read_parameters(args.ekv)
+    except SizingError as error:
+        print(f"apply: {error}", file=sys.stderr)
+        return 2
+    changes, rewritten, errors = plan(args.tables, args.circuits, parameters)
+    for error in errors:
+        print(f"apply: {error}", file=sys.stderr)
+    if errors:
+        return 2
+
+    for change in changes:
+        print(f"{change.path}:{change.line_number}: [size {change.device}] w={change.old} -> w={change.new}")
+    if args.check:
+        if changes:
+            print(f"apply: {len(changes)} device lines differ from the sizing tables", file=sys.stderr)
+            return 1
+        return 0
+    for path, text in rewritten.items():
+        path.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,182 @@
+"""EKV slope factor n and transconductance parameter Kp from a gm/ID sweep."""
+
+import csv
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+ZERO_CELSIUS = 273.15
+
+MIN_POINTS = 20
+N_MAX = 3.0
+
+# 10 mA per um of width is more than ten times what an sg13_lv device carries
+# at 1.32 V, so anything above it is a unit slip (uA read as A), not a device.
+MAX_CURRENT_DENSITY = 1e4
+
+# The plateau must hold gm/ID within 2% of its peak over a decade of ID, or
+# the sweep starts above weak inversion and n would come out too high.
+PLATEAU_FLATNESS = 0.98
+PLATEAU_DECADES = 1.0
+
+# Ispec is fitted in moderate inversion (IC from about 0.12 to 8), where
+# velocity saturation and leakage barely touch the curve.
+FIT_WINDOW = (0.3, 0.9)
+MIN_FIT_POINTS = 5
+MAX_FIT_SPREAD = 0.35
+
+
+class SweepError(ValueError):
+    """A sweep that cannot give a trustworthy n and Kp."""
+
+
+@dataclass(frozen=True)
+class Fit:
+    n: float
+    kp: float
+    ispec: float
+    gm_id_max: float
+    ut: float
+    w_um: float
+    l_um: float
+    spread: float
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + ZERO_CELSIUS) / CHARGE
+
+
+def normalized_gm_over_id(ic):
+    """gm n UT / ID = (sqrt(1 + 4 IC) - 1) / (2 IC), the EKV charge model in saturation.
+
+    IC = ID / Ispec with Ispec = 2 n Kp (W/L) UT^2 is the inversion factor
+    I_F of Chart Oriented CAD Tool for CMOS Transistor Sizing, section 3.
+    """
+    ic = np.asarray(ic, dtype=float)
+    return (np.sqrt(1 + 4 * ic) - 1) / (2 * ic)
+
+
+def inversion_coefficient(g):
+    """IC for a normalized gm n UT / ID, the inverse of normalized_gm_over_id."""
+    g = np.asarray(g, dtype=float)
+    return (1 - g) / g**2
+
+
+def specific_current(n, kp, w_um, l_um, ut):
+    return 2 * n * kp * (w_um / l_um) * ut**2
+
+
+def extract(id_a, gm_s, w_um, l_um, temp_c):
+    """n and Kp of one device from ID and gm in sweep order (Vgs rising)."""
+    if not l_um > 0:
+        raise SweepError(f"L = {l_um} um is not a device")
+    id_a, gm_s = _checked_sweep(id_a, gm_s, w_um, temp_c)
+    ut = thermal_voltage(temp_c)
+    gm_id = gm_s / id_a
+
+    # weak-inversion plateau
+    gm_id_max = float(np.max(gm_id))
+    n = 1 / (ut * gm_id_max)
+    if n > N_MAX:
+        raise SweepError(f"gm/ID peaks at {gm_id_max:.3g} 1/V, so n = {n:.2f} is above {N_MAX:g} "
+                         "(gm and ID swapped or scaled?)")
+    _check_plateau(id_a, gm_id, gm_id_max)
+
+    # specific current from the moderate-inversion bend
+    g = gm_id * n * ut
+    if g[-1] > FIT_WINDOW[0]:
+        raise SweepError(f"the sweep ends at gm n UT/ID = {g[-1]:.2f}, above {FIT_WINDOW[0]}, "
+                         "so it never reaches strong inversion (truncated?)")
+    peak = int(np.argmax(gm_id))
+    window = (np.arange(len(g)) > peak) & (g >= FIT_WINDOW[0]) & (g <= FIT_WINDOW[1])
+    if np.count_nonzero(window) < MIN_FIT_POINTS:
+        raise SweepError(f"only {np.count_nonzero(window)} points in moderate inversion, "
+                         f"at least {MIN_FIT_POINTS} are needed")
+    log_ispec = np.log(id_a[window] / inversion_coefficient(g[window]))
+    spread = float(np.std(log_ispec))
+    if spread > MAX_FIT_SPREAD:
+        raise SweepError(f"the EKV curve does not fit this sweep (log Ispec spread {spread:.2f})")
+    ispec = float(np.exp(np.mean(log_ispec)))
+
+    kp = ispec / (2 * n * (w_um / l_um) * ut**2)
+    return Fit(n=n, kp=kp, ispec=ispec, gm_id_max=gm_id_max, ut=ut,
+               w_um=w_um, l_um=l_um, spread=spread)
+
+
+def _checked_sweep(id_a, gm_s, w_um, temp_c):
+    try:
+        id_a = np.asarray(id_a, dtype=float)
+        gm_s = np.asarray(gm_s, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise SweepError(f"sweep is not numeric: {error}") from None
+    if not (w_um > 0 and temp_c > -ZERO_CELSIUS):
+        raise SweepError(f"W = {w_um} um at {temp_c} C is not a device")
+    if id_a.ndim != 1 or id_a.shape != gm_s.shape:
+        raise SweepError(f"ID and gm must be 1-D and of one length, got {id_a.shape} and {gm_s.shape}")
+    if len(id_a) < MIN_POINTS:
+        raise SweepError(f"sweep has {len(id_a)} points, at least {MIN_POINTS} are needed")
+    if not (np.all(np.isfinite(id_a)) and np.all(np.isfinite(gm_s))):
+        raise SweepError("sweep contains NaN or infinite values")
+    if np.any(id_a <= 0) or np.any(gm_s <= 0):
+        raise SweepError("ID and gm must be positive magnitudes")
+    if np.any(np.diff(id_a) <= 0):
+        raise SweepError("ID does not rise strictly along the sweep (shuffled or non-monotonic rows)")
+
+    density = id_a[-1] / (w_um * 1e-6)
+    if density > MAX_CURRENT_DENSITY:
+        raise SweepError(f"ID reaches {id_a[-1]:.3g} A in a {w_um:g} um wide device, "
+                         "far beyond a MOSFET (ID not in A?)")
+    limit = 1 / thermal_voltage(temp_c)
+    worst = float(np.max(gm_s / id_a))
+    if worst > limit:
+        raise SweepError(f"gm/ID reaches {worst:.4g} 1/V, above the thermodynamic limit "
+                         f"1/UT = {limit:.4g} 1/V at {temp_c:g} C (gm and ID in different units?)")
+    return id_a, gm_s
+
+
+def _check_plateau(id_a, gm_id, gm_id_max):
+    flat = id_a[gm_id >= PLATEAU_FLATNESS * gm_id_max]
+    decades = math.log10(flat.max() / flat.min())
+    if decades < PLATEAU_DECADES:
+        raise SweepError(f"gm/ID stays within {100 * (1 - PLATEAU_FLATNESS):.0f}% of its peak over "
+                         f"{decades:.2f} decades of ID only, so the sweep misses weak inversion")
+
+
+def read_sweep(path):
+    """Rows of a sizing/data sweep file grouped by L: {l_um: {column: array}}."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SweepError(f"cannot read sweep {path}: {error.strerror}") from None
+
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    if len(lines) < 2:
+        raise SweepError(f"sweep {path} has no data rows")
+    reader = csv.DictReader(lines)
+    needed = {"l_um", "vgs_v", "id_a", "gm_s", "gds_s", "cgg_f"}
+    missing = needed - set(reader.fieldnames or ())
+    if missing:
+        raise SweepError(f"sweep {path} lacks columns {', '.join(sorted(missing))}")
+
+    groups = {}
+    for number, row in enumerate(reader, start=1):
+        try:
+            values = {name: float(row[name]) for name in needed}
+        except (TypeError, ValueError):
+            raise SweepError(f"sweep {path} data row {number} is not numeric: {row}") from None
+        if not all(math.isfinite(value) for value in values.values()):
+            raise SweepError(f"sweep {path} data row {number} holds NaN or infinity")
+        groups.setdefault(values["l_um"], []).append(values)
+    return {length: {name: np.array([row[name] for row in rows]) for name in needed}
+            for length, rows in groups.items()}
+
+
+def extract_file(path, w_um, temp_c):
+    """Fit for every length in a sweep file, keyed by L in um."""
+    return {length: extract(columns["id_a"], columns["gm_s"], w_um, length, temp_c)
+            for length, columns in sorted(read_sweep(path).items())}

@@ -1,0 +1,168 @@
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sizing import apply  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "sizing"
+UT_27C = 1.380649e-23 * 300.15 / 1.602176634e-19
+
+
+@pytest.fixture
+def case(tmp_path):
+    shutil.copytree(CASES, tmp_path / "sizing")
+    root = tmp_path / "sizing"
+    return {
+        "root": root,
+        "netlist": root / "circuits" / "demo.spice",
+        "table": root / "tables" / "demo.csv",
+        "args": ["--tables", str(root / "tables"), "--circuits", str(root / "circuits"),
+                 "--ekv", str(root / "ekv.csv")],
+    }
+
+
+def width_on(netlist, instance):
+    line = next(line for line in netlist.read_text().splitlines() if line.startswith(instance + " "))
+    return float(re.search(r"\bw=([\d.]+)u", line).group(1))
+
+
+def on_grid(width_um, fingers):
+    return round(width_um / fingers / 0.01) * 0.01
+
+
+def test_widths_match_hand_calculation(case):
+    assert apply.main(case["args"]) == 0
+    netlist = case["netlist"]
+
+    # pair: pmos at L = 1 um, n 1.25, Kp 140 uA/V^2, 5 uA at I_F 1, ng=2
+    pair = 5e-6 * 1.0 / (2 * 1.25 * 140e-6 * UT_27C**2 * 1.0)
+    assert width_on(netlist, "XM1") == pytest.approx(2 * on_grid(pair, 2), abs=1e-9)
+    assert width_on(netlist, "XM2") == pytest.approx(2 * on_grid(pair, 2), abs=1e-9)
+    assert width_on(netlist, "XM1") == pytest.approx(21.36, abs=1e-9)
+
+    # load: nmos at L = 1.5 um, between the 1 and 2 um rows in log L
+    weight = math.log(1.5 / 1.0) / math.log(2.0 / 1.0)
+    n = 1.25 + weight * (1.20 - 1.25)
+    kp = 400e-6 * (500e-6 / 400e-6) ** weight
+    load = 5e-6 * 1.5 / (2 * n * kp * UT_27C**2 * 4.0)
+    assert width_on(netlist, "XM3") == pytest.approx(on_grid(load, 1), abs=1e-9)
+    assert width_on(netlist, "XM4") == pytest.approx(on_grid(load, 1), abs=1e-9)
+
+    # tail: pmos at L = 2 um, 10 uA at I_F 2, m=4 so w is one of four copies
+    tail = 10e-6 * 2.0 / (2 * 1.20 * 120e-6 * UT_27C**2 * 2.0)
+    assert width_on(netlist, "XM5") == pytest.approx(on_grid(tail, 4), abs=1e-9)
+
+    # unmarked device and the comments stay as they were
+    text = netlist.read_text()
+    assert "XM6 OUT VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u\n" in text
+    assert "$ tail, strong inversion for matching [size tail]" in text
+
+
+def test_second_run_changes_nothing(case):
+    assert apply.main(case["args"]) == 0
+    first = case["netlist"].read_text()
+    assert apply.main(case["args"]) == 0
+    assert case["netlist"].read_text() == first
+    assert apply.main(case["args"] + ["--check"]) == 0
+
+
+def test_check_lists_lines_and_writes_nothing(case, capsys):
+    before = case["netlist"].read_text()
+    assert apply.main(case["args"] + ["--check"]) == 1
+    out = capsys.readouterr().out
+    assert case["netlist"].read_text() == before
+    assert "demo.spice:3: [size pair] w=20u -> w=21.36u" in out
+    assert len(out.splitlines()) == 5
+
+
+def test_check_runs_as_a_module(case):
+    result = subprocess.run([sys.executable, "-m", "sizing.apply", "--check"] + case["args"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "[size tail]" in result.stdout
+
+
+def append(path, text):
+    path.write_text(path.read_text() + text)
+
+
+def test_marker_without_row_fails(case, capsys):
+    before = case["netlist"].read_text()
+    append(case["netlist"], "XM9 a b VSS VSS sg13_lv_nmos w=1u l=1u $ spare [size spare]\n")
+    assert apply.main(case["args"]) == 2
+    assert "marker [size spare] has no row" in capsys.readouterr().err
+    assert "XM9" in case["netlist"].read_text()
+    assert case["netlist"].read_text().startswith(before)
+
+
+def test_row_without_marker_fails(case, capsys):
+    append(case["table"], "mirror,nmos,spare mirror,1e-6,1,1,1\n")
+    assert apply.main(case["args"]) == 2
+    assert "row mirror has no [size mirror] marker" in capsys.readouterr().err
+
+
+def test_markers_without_a_table_fail(case, capsys):
+    case["table"].unlink()
+    assert apply.main(case["args"]) == 2
+    assert "has no row" in capsys.readouterr().err
+
+
+def test_table_without_a_circuit_fails(case, capsys):
+    shutil.copy(case["table"], case["table"].with_name("orphan.csv"))
+    assert apply.main(case["args"]) == 2
+    assert "no circuit" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("load,nmos,mirror load,5e-6,1.5,4,1", "load,nmos,mirror load,5e-6,1,4,1", "but the table says 1 um"),
+    ("tail,pmos,tail source,10e-6,2,2,4", "tail,pmos,tail source,10e-6,2,2,2", "ng*m = 4"),
+    ("load,nmos,mirror load,5e-6,1.5,4,1", "load,pmos,mirror load,5e-6,1.5,4,1", "no sg13_lv_pmos"),
+    ("pair,pmos,input pair,5e-6,1,1,2", "pair,pmos,input pair,5,1,1,2", "the column is in A"),
+    ("pair,pmos,input pair,5e-6,1,1,2", "pair,pmos,input pair,5e-6,1,-1,2", "must be positive"),
+    ("pair,pmos,input pair,5e-6,1,1,2", "pair,pmos,input pair,5e-9,1,100,2", "minimum"),
+])
+def test_inconsistent_table_fails(case, capsys, old, new, message):
+    case["table"].write_text(case["table"].read_text().replace(old, new))
+    before = case["netlist"].read_text()
+    assert apply.main(case["args"]) == 2
+    assert message in capsys.readouterr().err
+    assert case["netlist"].read_text() == before
+
+
+def test_length_outside_the_sweep_fails(case, capsys):
+    case["table"].write_text(case["table"].read_text().replace("10e-6,2,2,4", "10e-6,20,2,4"))
+    case["netlist"].write_text(case["netlist"].read_text().replace("w=2u l=2u m=4", "w=2u l=20u m=4"))
+    assert apply.main(case["args"]) == 2
+    assert "outside the swept" in capsys.readouterr().err
+
+
+def test_missing_parameter_file_fails(case, capsys):
+    args = case["args"][:-1] + [str(case["root"] / "nokit.csv")]
+    assert apply.main(args) == 2
+    assert "cannot read EKV parameters" in capsys.readouterr().err
+
+
+def test_spice_numbers():
+    assert apply.spice_number("1.5u") == pytest.approx(1.5e-6)
+    assert apply.spice_number("2meg") == pytest.approx(2e6)
+    assert apply.spice_number("3e-7") == pytest.approx(3e-7)
+    assert apply.spice_number("150n") == pytest.approx(1.5e-7)
+    with pytest.raises(apply.SizingError):
+        apply.spice_number("{length}")
+
+
+def test_committed_circuits_match_their_tables():
+    circuits = sorted((ROOT / "circuits").glob("*.spice"))
+    marked = [path.name for path in circuits if "[size " in path.read_text()]
+    print(f"{len(circuits)} netlists in circuits/, markers in: {', '.join(marked) or 'none'}")
+    result = subprocess.run([sys.executable, "-m", "sizing.apply", "--check"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
