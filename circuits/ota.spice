@@ -9,8 +9,8 @@ XM2 LOADR INP tail VDD sg13_lv_pmos w=48u l=1u ng=4 $ same as pair_n [size pair_
 
 * Folded first stage. With the pair's gates at ground its drains must sit near 0.15 V,
 * so they land on the sources of NMOS cascodes rather than on a diode load.
-XM3 LOADL VBN VSS VSS sg13_lv_nmos w=12u l=2u ng=2 $ 15 uA, pair current plus 5 uA of fold [size sink_n]
-XM4 LOADR VBN VSS VSS sg13_lv_nmos w=12u l=2u ng=2 $ same as sink_n [size sink_p]
+XM3 LOADL VBN VSS VSS sg13_lv_nmos w=24u l=2u ng=4 $ 15 uA, pair current plus 5 uA of fold, wide for a low saturation voltage when hot [size sink_n]
+XM4 LOADR VBN VSS VSS sg13_lv_nmos w=24u l=2u ng=4 $ same as sink_n [size sink_p]
 XM3C fold_l VCN LOADL VSS sg13_lv_nmos w=4u l=1u $ 5 uA fold [size casc_n]
 XM4C stage1 VCN LOADR VSS sg13_lv_nmos w=4u l=1u $ same as casc_n [size casc_p]
 
@@ -23,19 +23,20 @@ XM8C stage1 VCP mirror_r VDD sg13_lv_pmos w=12u l=0.5u $ same as mcasc_l [size m
 * Second stage. OUT sits at VREF at zero input, so the NMOS at OUT must stay in weak
 * inversion. The driver is a PMOS, which leaves the first-stage output near 0.6 V.
 XM6 OUT stage1 VDD VDD sg13_lv_pmos w=24u l=1u ng=2 $ 60 uA at a source-gate drop near 0.6 V [size driver]
-XM9 OUT VBN VSS VSS sg13_lv_nmos w=48u l=2u ng=4 $ 4x the sink density, 60 uA [size out_sink]
+XM9 OUT VBN VSS VSS sg13_lv_nmos w=64u l=2u ng=8 $ 16x the VBN diode, 60 uA once its higher drain voltage counts [size out_sink]
 
 * bias for the sinks
 XM10 VBN PBIAS VDD VDD sg13_lv_pmos w=2u l=2u $ 2.5 uA [size vbn_source]
-XM11 VBN VBN VSS VSS sg13_lv_nmos w=2u l=2u $ sink density [size vbn_diode]
+XM11 VBN VBN VSS VSS sg13_lv_nmos w=4u l=2u $ sink density [size vbn_diode]
 
-* NMOS cascode gate, a gate-source drop plus the sinks' saturation voltage
+* NMOS cascode gate, a gate-source drop plus the sinks' saturation voltage. The drop is
+* the bias current through rhigh, which grows with temperature as the saturation voltage does.
 XM12 VCN PBIAS VDD VDD sg13_lv_pmos w=2u l=2u $ 2.5 uA [size vcn_source]
 XM13 VCN VCN vcn_low VSS sg13_lv_nmos w=2u l=1u $ cascode density [size vcn_top]
-XM14 vcn_low VCN VSS VSS sg13_lv_nmos w=0.3u l=2u $ weak device sets the drop below [size vcn_bottom]
+XR14 vcn_low VSS VSS rhigh w=0.5u l=22u
 
 * PMOS cascode gate, the same stack upside down
-XM15 VCP VBN VSS VSS sg13_lv_nmos w=2u l=2u $ 2.5 uA [size vcp_sink]
+XM15 VCP VBN VSS VSS sg13_lv_nmos w=4u l=2u $ 2.5 uA [size vcp_sink]
 XM16 VCP VCP vcp_high VDD sg13_lv_pmos w=4u l=0.5u $ cascode density [size vcp_top]
 XM17 vcp_high VCP VDD VDD sg13_lv_pmos w=0.7u l=2u $ weak device sets the drop above [size vcp_bottom]
 

@@ -9,7 +9,8 @@ XMU3 source3 PDAC VDD VDD sg13_lv_pmos w=0.5u l=20u m=8 $ 8 units [size unit3]
 XMU2 source2 PDAC VDD VDD sg13_lv_pmos w=0.5u l=20u m=4 $ 4 units [size unit2]
 XMU1 source1 PDAC VDD VDD sg13_lv_pmos w=0.5u l=20u m=2 $ 2 units [size unit1]
 XMU0 source0 PDAC VDD VDD sg13_lv_pmos w=0.5u l=20u $ one unit, IU [size unit0]
-XMUH source_half PDAC VDD VDD sg13_lv_pmos w=0.5u l=40u $ half a unit, so HALF moves the input by half an LSB [size half]
+XMUH1 half_stack PDAC VDD VDD sg13_lv_pmos w=0.5u l=20u $ two units in series give half a unit, so HALF moves the input by half an LSB [size half_top]
+XMUH2 source_half PDAC half_stack VDD sg13_lv_pmos w=0.5u l=20u $ second of the stack [size half_bottom]
 
 * A set bit steers its units into OUTR, which lowers OUT. HALF steers the half cell into OUTL.
 Xsteer5 VDD VSS source5 TRIM5 OUTL OUTR trimdac_steer

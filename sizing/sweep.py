@@ -27,7 +27,7 @@ CORNERS = {
     "ff_hot": Corner("mos_ff", 100.0, 1.32),
 }
 TYPES = ("nmos", "pmos")
-LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0)
+LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0, 20.0)
 WIDTH_UM = 1.0
 
 # Vgs starts below zero because the long NMOS devices at ff_hot reach their

@@ -1,0 +1,137 @@
+Design review findings
+======================
+
+The plan of the front end went through one review round before any circuit was drawn, and a
+second set of cases arrived later from a reading of the plan. Each finding below was worked
+through on the plan with a concrete failing case. The table keeps the case, how serious it is,
+what was changed, and the run that now covers it. A run named as "later" does not exist yet,
+and the item stands on the pending list until it does.
+
+Findings of the first round
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - R2 and R4 carry about 2.3 pF of rhigh body capacitance each. A single lumped
+       instance hides the distributed lag, which costs 35 to 50 degrees at the loop
+       crossover.
+     - serious
+     - 0.2 pF MIM across each of R2 and R4. The network is written unit by unit
+       (20 rhigh units an arm), in every bench.
+     - loop bench at every corner (phase_margin row)
+   * - DR-2
+     - A railed output does not recover in one reset cycle, so an early SAR bit comes
+       out wrong at ss_cold.
+     - serious
+     - The comparator fires at mid-cycle and the open-loop phase ends 150 ns later,
+       so OUT is back near VREF before the next trial code.
+     - calibrate at ss_cold (offset row). The SAR testbench with the reset error in
+       its model is later work (sar_bench row, pending).
+   * - DR-3
+     - A DNL of 0.5 LSB at the mid-scale carry leaves up to 1 LSB of residual.
+     - serious
+     - Mid-scale DNL within 0.1 LSB at 3 sigma. Units of 10 um2 (0.5 x 20 um).
+     - trim bench, dnl_lsb over mismatch samples (own row trim_dnl)
+   * - DR-4
+     - A DAC current copied from the tail drifts 37% over temperature against the
+       pair's gm, so either the span or the LSB fails.
+     - serious
+     - Unit current VREF/R_U, pair gm from a constant-gm bias with R_B of the same
+       rhigh.
+     - trim bench span and LSB at every corner (trim_span row, own rows trim_lsb
+       and trim_span_mismatch)
+   * - DR-5
+     - In power-down VREF drives R4 and R3 into ground, 1.4 to 2.3 uA.
+     - serious
+     - S_P, S_N and S_G are all open in power-down, and pd_ua adds the VREF current.
+     - supply bench at ff_hot (pd_current row)
+   * - DR-6
+     - A 20-flop sequencer and a running clock leak more than 1 uA at ff_hot.
+     - serious
+     - At most 16 flip-flops and the kit clock gate after DONE and in power-down.
+     - supply bench at ff_hot with the logic's gate netlist (pd_current row)
+   * - DR-7
+     - A reset with no static current cannot trip at 1.0 V at every corner, and a
+       slow ramp runs the search on a moving supply.
+     - serious
+     - The reset only clears the logic (trip between 0.6 and 0.9 V), and PD is held
+       high until VDD is valid on ramps slower than 1 us.
+     - startup bench at 1 us and 100 us ramps, printing the reset's release
+       (startup row). The 100 us calibration with PD held is a later recorded run.
+   * - DR-8
+     - A PD pulse shorter than a clock cycle corrupts the MSB and the logic keeps it.
+     - serious
+     - PD sets an asynchronous abort flag and the search restarts when PD falls.
+     - the co-simulation check of the logic in tests. The SAR testbench with PD
+       pulses in every phase and a whole-circuit run with a 300 ns pulse are later
+       work.
+   * - DR-9
+     - The offset budget left out the 21/20 factor and had no margin, and reltol
+       1e-3 resolves only 15 uV.
+     - serious
+     - Budget at the sense input, LSB at most 0.28 mV, reltol 1e-4 in every run.
+     - offset row (calibrate, 6 samples a corner). The 100-sample statistic on the
+       model is later work.
+   * - DR-10
+     - A 10 um NMOS load falls out of saturation when hot.
+     - minor
+     - First-stage NMOS devices at 1 to 2 um. The folded first stage puts the
+       pair's drains on the cascode sources (see below).
+     - headroom bench, load_margin_mv at ff_hot
+   * - DR-11
+     - The DONE budget missed the ramp, clock phase and synchroniser.
+     - minor
+     - The first trial code settles during the synchroniser cycle, and every term
+       is counted.
+     - done row (calibrate at every corner)
+   * - DR-12
+     - The supply sum was wrong (128 uA, not 170 uA).
+     - minor
+     - Budget corrected.
+     - supply bench at tt (active_current row)
+   * - DR-13
+     - A whole-circuit run may take up to 6.5 minutes.
+     - minor
+     - Faults aim at short benches. The CI wall time is recorded at each landing.
+     - CI run time
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - The wake-up row runs near mid-scale, where the DAC carries almost no net
+       current, so a slow DAC bias line never shows on OUT.
+     - serious
+     - The wakeup bench runs three parts side by side at codes 0, 32 and 63 and
+       prints each one's wake-up time against its own final value. The DAC bias line
+       is driven by the reference loop itself.
+     - wakeup bench (wakeup row, every printed value is judged)
+   * - SR-2
+     - Nothing in a clocked logic block can end OPEN 150 ns after the strobe.
+     - serious
+     - The delay is analog. The calibration switches gate OPEN with CMPCLK delayed
+       by an RC and an inverter from kit devices.
+     - calswitch bench (open_delay_ns at every corner) and the calibrate bench
+   * - SR-3
+     - The LSB window ignores mismatch of the bias and mirrors, and the span row has
+       no samples.
+     - serious
+     - The trim bench runs with mismatch samples in rows of the project's own.
+     - own rows trim_span_mismatch, trim_lsb and trim_dnl
