@@ -17,7 +17,7 @@ setup: .venv/bin/python
 # SAR logic: d_cosim library and gate netlist
 sar: $(SAR)/sar_cosim.so $(SAR)/sar_cal_gates.spice
 
-$(SAR)/sar_cosim.so: rtl/sar_cal.sv rtl/sar_cosim.sv rtl/sim/sg13g2_lgcp_1.sv rtl/build_sar.sh
+$(SAR)/sar_cosim.so: rtl/sar_cal.sv rtl/sar_cosim.sv $(wildcard rtl/sim/*.sv) rtl/build_sar.sh
 	sh rtl/build_sar.sh cosim
 
 $(SAR)/sar_cal_gates.spice: rtl/sar_cal.sv rtl/synth.tcl rtl/gates_to_spice.py rtl/build_sar.sh

@@ -27,11 +27,7 @@ Xdone_load done_load done vdd_bench 0 sg13g2_inv_1
 .meas tran supply_down avg i(vsupply) from={tend-2u} to={tend-0.1u}
 .meas tran reference_down avg i(vreference) from={tend-2u} to={tend-0.1u}
 
-.control
-run
-let active_ua = abs(supply_active) * 1e6
-let pd_ua = (abs(supply_down) + abs(reference_down)) * 1e6
-let done_us = done_s * 1e6
-print active_ua pd_ua done_us
-.endc
+.meas tran active_ua param='abs(supply_active) * 1e6'
+.meas tran pd_ua param='(abs(supply_down) + abs(reference_down)) * 1e6'
+.meas tran logic_done_us param='done_s * 1e6'
 .end

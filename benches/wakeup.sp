@@ -19,10 +19,8 @@ Xcmp_high cmp_high_load cmp_high vdd 0 sg13g2_inv_1
 Xrstn_low rstn_low_load rstn_low vdd 0 sg13g2_inv_1
 Xrstn_high rstn_high_load rstn_high vdd 0 sg13g2_inv_1
 
-.tran 5n 14u
-
 .control
-run
+tran 5n 14u
 let twake = 2u
 
 * last time that each output was outside 1% of its value at the end
