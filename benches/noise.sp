@@ -10,6 +10,7 @@ Xdut vdd 0 vref sensep sensen lo out hi lo lo lo lo lo lo lo lo lo cmp rstn sens
 * KLU gives wrong .noise results here, so the sparse solver is used.
 .options sparse
 .control
+alter vshunt ac = 1
 noise v(out) vshunt dec 20 100 1meg
 setplot noise2
 let in_uvrms = inoise_total * 1e6

@@ -21,6 +21,8 @@ Xdut vdd 0 vref sensep sensen pd out trim5 trim4 trim3 trim2 trim1 trim0 half ca
 Xlogic vdd 0 clk rstn pd cmp trim5 trim4 trim3 trim2 trim1 trim0 half cal open cmpclk done sar_cal_gates
 Xdone_load done_load done vdd_bench 0 sg13g2_inv_1
 
+* The standard cells as transistors need a tight truncation error at the clock edges.
+.options trtol=1
 .tran 5n {tend}
 .meas tran done_s when v(done)={0.5*vdd} rise=1
 .meas tran supply_active avg i(vsupply) from={tpd-2u} to={tpd-0.1u}

@@ -6,24 +6,26 @@
 XMpdn pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMpdp pdb PD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
-* beta multiplier, PMOS core at the OTA input pair's density
-XM1 pg pg VDD VDD sg13_lv_pmos w=1.84u l=1u $ pair's density at 0.38 uA, gm/ID near 20 [size core_ref]
-XM2 vcn pg sb sb sg13_lv_pmos w=7.36u l=1u ng=4 $ 4x core_ref, own well so its source drop sets gm [size core_deg]
+* Beta multiplier. The core PMOS devices have the OTA input pair's length and current
+* density, so the pair's gm follows 1/R_B. R_B, R_C and R_U are 26 kohm units of one rhigh.
+XM1 pg pg VDD VDD sg13_lv_pmos w=1.84u l=1u $ the pair's 0.21 uA/um at 0.38 uA, gm/ID near 20 [size core_ref]
+XM2 m2d pg sb sb sg13_lv_pmos w=7.36u l=1u ng=4 $ 4x core_ref in its own well, so I R_B is set by the gate-source drops alone [size core_deg]
 XRB1 VDD rb1 VSS rhigh w=1u l=17.5u
 XRB2 rb1 rb2 VSS rhigh w=1u l=17.5u
 XRB3 rb2 rb3 VSS rhigh w=1u l=17.5u
 XRB4 rb3 rb4 VSS rhigh w=1u l=17.5u
 XRB5 rb4 rb5 VSS rhigh w=1u l=17.5u
 XRB6 rb5 sb VSS rhigh w=1u l=17.5u
-XM3 c3 ng n3 VSS sg13_lv_nmos w=0.25u l=10u $ gm/ID near 6, so its 2.5 mV sigma costs under 2% of current [size core_mirror]
+XSm2 vcn PD m2d VDD sg13_lv_pmos w=1u l=0.13u
+XM3 c3 ng n3 VSS sg13_lv_nmos w=0.25u l=10u $ gm/ID near 6, so its 2.5 mV sigma moves the current under 2% [size core_mirror]
 XM4 c4 ng n4 VSS sg13_lv_nmos w=0.25u l=10u $ same as core_mirror [size core_diode]
-XM3C pg vcn c3 VSS sg13_lv_nmos w=0.5u l=2u $ cascode, the NMOS drain current moves 14% from 0.3 to 0.7 V without it [size core_casc]
+XM3C pg vcn c3 VSS sg13_lv_nmos w=0.5u l=2u $ cascode, an l = 2 um NMOS carries 19% more at 0.7 V than at 0.3 V [size core_casc]
 XM4C ng vcn c4 VSS sg13_lv_nmos w=0.5u l=2u $ same as core_casc [size core_casc_diode]
 XS3 n3 pdb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XS4 n4 pdb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* cascode bias: core_deg's current through 15 resistor units lifts vcn about 0.16 V
-* above ng, so the mirrors' drains sit near 0.12 V at every corner
+* Cascode gate line. The core current through R_C lifts vcn about 0.1 V above ng, which
+* puts the mirrors' drains 0.2 to 0.45 V up over the corners.
 XRC1 vcn rc1 VSS rhigh w=1u l=17.5u
 XRC2 rc1 rc2 VSS rhigh w=1u l=17.5u
 XRC3 rc2 rc3 VSS rhigh w=1u l=17.5u
@@ -36,34 +38,39 @@ XRC9 rc8 rc9 VSS rhigh w=1u l=17.5u
 XRC10 rc9 rc10 VSS rhigh w=1u l=17.5u
 XRC11 rc10 ng VSS rhigh w=1u l=17.5u
 
-* start-up: kick is high from power-up or PD until the core's NMOS line carries current
+* Start-up. kick is high after power-up and in PD, and pulls pg towards ng until the
+* core's own NMOS line carries current, then the latch cuts every path.
 XMst_kick pg kick nk VSS sg13_lv_nmos w=0.3u l=2u
 XMst_en nk pdb ng VSS sg13_lv_nmos w=0.3u l=0.13u
-XMst_sense kick ng ns VSS sg13_lv_nmos w=0.25u l=10u $ copy of core_diode, flips the latch well before the final current [size start_sense]
+XMst_sense kick ng ns VSS sg13_lv_nmos w=0.25u l=10u $ copy of core_diode, at least twice the hold's current at every corner [size start_sense]
 XMst_cut ns pdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMst_hold kick kickb VDD VDD sg13_lv_pmos w=0.15u l=20u
+XMst_hold kick kickb kh VDD sg13_lv_pmos w=0.15u l=20u
+XMst_hold2 kh kickb VDD VDD sg13_lv_pmos w=0.15u l=20u
 XMst_pd kick pdb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMst_invn kickb kick VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMst_invp kickb kick VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* These capacitors start the latch in the kicking state on a supply ramp.
 XMst_ck VDD kick VDD VDD sg13_lv_pmos w=1u l=1u
 XMst_ckb VSS kickb VSS VSS sg13_lv_nmos w=1u l=1u
 
-* NMOS line for the PBIAS sink and the thresholds, kept off the core's loop so the core settles fast
+* NMOS line for the PBIAS sink, kept off ng so that the core settles in about 150 ns
 XMnl_src nl pg nls VDD sg13_lv_pmos w=1.84u l=1u $ copy of core_ref [size line_source]
 XSnl nls PD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMnlc nl vcn nlb VSS sg13_lv_nmos w=0.5u l=2u $ same as core_casc [size line_casc]
 XMnl nlb nl nln VSS sg13_lv_nmos w=0.25u l=10u $ same as core_diode [size line_diode]
 XSnl2 nln pdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* PBIAS diode, a copy of the OTA's 2u/2u reference
-XM5 c5 nl n5 VSS sg13_lv_nmos w=1.5u l=10u ng=6 $ 6x core_diode [size pbias_sink]
+* PBIAS diode
+XM5 c5 nl n5 VSS sg13_lv_nmos w=1.5u l=10u ng=6 $ 6x core_diode, 2.24 uA [size pbias_sink]
 XM5C PBIAS vcn c5 VSS sg13_lv_nmos w=3u l=2u ng=6 $ 6x core_casc [size pbias_casc]
 XS5 n5 pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
-XM6 PBIAS PBIAS VDD VDD sg13_lv_pmos w=1.87u l=2u $ a 2u/2u device at PBIAS carries 2.5 uA [size pbias_diode]
+XM6 PBIAS PBIAS VDD VDD sg13_lv_pmos w=1.8u l=2u $ narrower than 2u so that a 2u/2u device at PBIAS carries 2.5 uA [size pbias_diode]
 
-* PBIAS slew boost, latched off once the diode carries about half its current
-XMq_sense yq PBIAS VDD VDD sg13_lv_pmos w=0.5u l=2u $ quarter of pbias_diode [size pboost_sense]
-XMq_ref yq ng nq VSS sg13_lv_nmos w=0.15u l=4u $ 0.3 uA threshold [size pboost_ref]
+* PBIAS slew boost, on from PD or power-up until the sense copy passes its threshold
+XMq_sense yq1 PBIAS VDD VDD sg13_lv_pmos w=0.5u l=2u $ a quarter of the 2u/2u reference, 0.7 uA when settled [size pboost_sense]
+XMq_scut yq PD yq1 VDD sg13_lv_pmos w=0.3u l=0.13u
+XMq_ref yq ng nq VSS sg13_lv_nmos w=0.15u l=4u $ 0.6 uA threshold, so the boost stops near 80% of the final current [size pboost_ref]
 XMq_cut nq enq VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMq_pd yq PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMq_invn enq yq VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -71,10 +78,12 @@ XMq_invp enq yq VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMq_cy VSS yq VSS VSS sg13_lv_nmos w=1u l=1u
 XMq_ce VDD enq VDD VDD sg13_lv_pmos w=1u l=1u
 XMpb_sw PBIAS enq npb VSS sg13_lv_nmos w=0.5u l=0.13u
-XMpb_i npb ng npb2 VSS sg13_lv_nmos w=0.5u l=1u $ about 2.5 uA, short to keep the core's NMOS line light [size pboost_sink]
+XMpb_i npb ng npb2 VSS sg13_lv_nmos w=0.5u l=1u $ about 5 uA at tt, short to keep ng light [size pboost_sink]
 XMpb_cut npb2 pdb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* VREF/R_U reference: 32 DAC units into R_U, held at VREF by a current-mirror OTA
+* VREF/R_U reference: 32 DAC units into R_U, so each unit carries VREF/R_U/32. R_U is 15
+* units (about 390 kohm), so a DAC unit carries about 24 nA and the trim step at the input
+* is near 0.27 mV; 12 units gave 0.33 to 0.35 mV over the corners (trim bench, first session).
 XMref rs PDAC VDD VDD sg13_lv_pmos w=0.5u l=20u m=32
 XSref ru PD rs VDD sg13_lv_pmos w=0.5u l=0.13u
 XRU1 ru ru1 VSS rhigh w=1u l=17.5u
@@ -88,17 +97,21 @@ XRU8 ru7 ru8 VSS rhigh w=1u l=17.5u
 XRU9 ru8 ru9 VSS rhigh w=1u l=17.5u
 XRU10 ru9 ru10 VSS rhigh w=1u l=17.5u
 XRU11 ru10 ru11 VSS rhigh w=1u l=17.5u
-XRU12 ru11 VSS VSS rhigh w=1u l=17.5u
+XRU12 ru11 ru12 VSS rhigh w=1u l=17.5u
+XRU13 ru12 ru13 VSS rhigh w=1u l=17.5u
+XRU14 ru13 ru14 VSS rhigh w=1u l=17.5u
+XRU15 ru14 VSS VSS rhigh w=1u l=17.5u
 
-XMt tail pg nt VDD sg13_lv_pmos w=1.2u l=1u $ 0.25 uA [size loop_tail]
+* Current-mirror OTA that holds V(ru) at VREF and drives PDAC directly
+XMt tail pg nt VDD sg13_lv_pmos w=1.2u l=1u $ 0.25 uA from the core [size loop_tail]
 XSt nt PD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMa da ru tail tail sg13_lv_pmos w=2u l=4u $ 1.1 mV offset sigma as a pair [size loop_pair_a]
+XMa da ru tail tail sg13_lv_pmos w=2u l=4u $ 1.1 mV offset sigma as a pair, 0.3% of VREF [size loop_pair_a]
 XMb db VREF tail tail sg13_lv_pmos w=2u l=4u $ same as loop_pair_a [size loop_pair_b]
-XMna ca da VSS VSS sg13_lv_nmos w=0.15u l=8u $ gm/ID near 9 to keep mirror offset low [size loop_diode_a]
-XMnac da vcn ca VSS sg13_lv_nmos w=0.2u l=2u $ core_casc's density [size loop_casc_a]
+XMna ca da VSS VSS sg13_lv_nmos w=0.15u l=8u $ gm/ID near 9 keeps the mirror's share of the offset low [size loop_diode_a]
+XMnac da vcn ca VSS sg13_lv_nmos w=0.2u l=2u $ core_casc's current density [size loop_casc_a]
 XMnb cb db VSS VSS sg13_lv_nmos w=0.15u l=8u $ same as loop_diode_a [size loop_diode_b]
 XMnbc db vcn cb VSS sg13_lv_nmos w=0.2u l=2u $ same as loop_casc_a [size loop_casc_b]
-XMno co da nno VSS sg13_lv_nmos w=0.6u l=8u ng=4 $ 4x loop_diode_a [size loop_sink]
+XMno co da nno VSS sg13_lv_nmos w=0.6u l=8u ng=4 $ 4x loop_diode_a, fingers of one width [size loop_sink]
 XMnoc PDAC vcn co VSS sg13_lv_nmos w=0.8u l=2u ng=4 $ 4x loop_casc_a [size loop_sink_casc]
 XSno nno pdb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMnc cc db nnc VSS sg13_lv_nmos w=0.15u l=8u $ same as loop_diode_a [size loop_copy]
@@ -107,10 +120,11 @@ XSnc nnc pdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMpc dc dc VDD VDD sg13_lv_pmos w=0.3u l=4u $ short enough to keep its pole above 4 MHz [size loop_pdiode]
 XMpo PDAC dc VDD VDD sg13_lv_pmos w=1.2u l=4u ng=4 $ 4x loop_pdiode [size loop_source]
 
-* PDAC slew boost, latched off once a short copy of the DAC unit carries about half its current
-XMds zz1 PDAC VDD VDD sg13_lv_pmos w=1.4u l=2u $ 28 units' W/L at nearly the 20u unit's threshold, trips near a third of the final current [size dboost_sense]
+* PDAC slew boost. A 2 um PMOS has nearly the 20 um unit's threshold and settles far
+* faster than ru, so it senses PDAC itself and stops the boost near 80% of the final current.
+XMds zz1 PDAC VDD VDD sg13_lv_pmos w=1.4u l=2u $ W/L of 28 units, 0.74 uA when settled [size dboost_sense]
 XMds_cut zz PD zz1 VDD sg13_lv_pmos w=0.3u l=0.13u
-XMdt zz ng nzt VSS sg13_lv_nmos w=0.15u l=4u $ 0.15 uA threshold [size dboost_ref]
+XMdt zz ng nzt VSS sg13_lv_nmos w=0.15u l=4u $ 0.6 uA threshold [size dboost_ref]
 XMdt_cut nzt den VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMdt_pd zz PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMd_invn den zz VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -118,7 +132,7 @@ XMd_invp den zz VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMd_cz VSS zz VSS VSS sg13_lv_nmos w=1u l=1u
 XMd_cd VDD den VDD VDD sg13_lv_pmos w=1u l=1u
 XMbs PDAC den nb VSS sg13_lv_nmos w=0.5u l=0.13u
-XMbi nb ng nb2 VSS sg13_lv_nmos w=2u l=2u $ 4 to 12 uA over the corners, slews PDAC near 1 V/us [size dboost_sink]
+XMbi nb ng nb2 VSS sg13_lv_nmos w=2u l=2u $ about 12 uA at tt, slews PDAC near 1 V/us [size dboost_sink]
 XMbc nb2 pdb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * power-down pull-ups
@@ -128,4 +142,9 @@ XSpb PBIAS pdb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XSpdac PDAC pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XSdc dc pdb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
+* wiring estimate
+Xwire_pg pg VSS cparasitic c=3f
+Xwire_ng ng VSS cparasitic c=3f
+Xwire_vcn vcn VSS cparasitic c=3f
+Xwire_ru ru VSS cparasitic c=3f
 .ends bias

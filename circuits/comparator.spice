@@ -15,13 +15,13 @@ XCinp inp_gate VSS cap_cmim w=18u l=18u
 XCinn inn_gate VSS cap_cmim w=18u l=18u
 
 * StrongARM. The INN side's output (outp) rises first when INP is above INN.
-XMtail tail clkb VDD VDD sg13_lv_pmos w=1u l=1u $ limits the pair current so x integrates for about a nanosecond; a wide switch left the decision to numerical noise below 2 mV [size tail]
+XMtail tail clkb VDD VDD sg13_lv_pmos w=1u l=1u $ limits the pair current so its drains integrate for about 1 ns [size tail]
 XMinp xn inp_gate tail VDD sg13_lv_pmos w=16u l=1u ng=4 $ 0.55 mV sigma each, about 0.8 mV as a pair [size pair_p]
 XMinn xp inn_gate tail VDD sg13_lv_pmos w=16u l=1u ng=4 $ same as pair_p [size pair_n]
-XMlpn outn outp xn VDD sg13_lv_pmos w=2u l=0.5u $ 2.2 mV sigma, divided by the pair's gain [size latch_p]
-XMlpp outp outn xp VDD sg13_lv_pmos w=2u l=0.5u $ same as latch_p [size latch_p2]
-XMlnn outn outp VSS VSS sg13_lv_nmos w=2u l=0.5u $ 3.9 mV sigma, divided by the pair's gain [size latch_n]
-XMlnp outp outn VSS VSS sg13_lv_nmos w=2u l=0.5u $ same as latch_n [size latch_n2]
+XMlpn outn outp xn VDD sg13_lv_pmos w=4u l=0.5u $ 1.6 mV sigma, divided by the pair's gain [size latch_p]
+XMlpp outp outn xp VDD sg13_lv_pmos w=4u l=0.5u $ same as latch_p [size latch_p2]
+XMlnn outn outp VSS VSS sg13_lv_nmos w=4u l=0.5u $ 2.8 mV sigma, divided by the pair's gain [size latch_n]
+XMlnp outp outn VSS VSS sg13_lv_nmos w=4u l=0.5u $ same as latch_n [size latch_n2]
 
 * precharge to VSS while CLK is low
 XMrxn xn clkb VSS VSS sg13_lv_nmos w=0.5u l=0.13u

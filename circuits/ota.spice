@@ -47,5 +47,6 @@ XCC stage1 OUT cap_cmim w=22.4u l=22.4u
 XM18 stage1 pd_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ narrow and short, keeps the driver off in power-down
 XM19 pd_n PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XM20 pd_n PD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XM21 OUT PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ holds OUT and the feedback arm at ground instead of floating
 
 .ends ota

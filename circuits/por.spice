@@ -7,12 +7,12 @@
 * resistor, so nothing flows once the reset is released.
 XMcut rtop RSTN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XRdet rtop sense VSS rhigh w=0.5u l=50u
-XMd1 sense VDD s1 VSS sg13_lv_nmos w=0.15u l=0.13u
-XMd2 s1 VDD s2 VSS sg13_lv_nmos w=0.15u l=0.13u
-XMd3 s2 VDD s3 VSS sg13_lv_nmos w=0.15u l=0.13u
-XMd4 s3 VDD s4 VSS sg13_lv_nmos w=0.15u l=0.13u
-XMd5 s4 VDD s5 VSS sg13_lv_nmos w=0.15u l=0.13u
-XMd6 s5 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMd1 sense VDD s1 VSS sg13_lv_nmos w=0.15u l=0.13u $ six in series trip near 0.75 V in weak inversion [size detector]
+XMd2 s1 VDD s2 VSS sg13_lv_nmos w=0.15u l=0.13u $ six in series trip near 0.75 V in weak inversion [size detector]
+XMd3 s2 VDD s3 VSS sg13_lv_nmos w=0.15u l=0.13u $ six in series trip near 0.75 V in weak inversion [size detector]
+XMd4 s3 VDD s4 VSS sg13_lv_nmos w=0.15u l=0.13u $ six in series trip near 0.75 V in weak inversion [size detector]
+XMd5 s4 VDD s5 VSS sg13_lv_nmos w=0.15u l=0.13u $ six in series trip near 0.75 V in weak inversion [size detector]
+XMd6 s5 VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ six in series trip near 0.75 V in weak inversion [size detector]
 
 * trip
 XMtn trip sense VSS VSS sg13_lv_nmos w=0.3u l=0.13u

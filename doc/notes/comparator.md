@@ -1,0 +1,19 @@
+# Comparator design notes
+
+## Kickback made a 10 mV offset
+
+When the tail switch turns on, the tail node rises by about 0.7 V and couples some 50 fC into
+each input gate. INP sits on the amplifier's 2 pF and INN on the 10 ohm VREF source, so only
+INP moved, and the comparator's offset with these sources was -9.7 mV at tt (hand deck with a
+1 kohm and 2 pF INP). Each input now reaches its gate through 28 kohm of rhigh with 0.5 pF of
+MIM at the gate, so both gates take the same kick during the decision and recover in about
+15 ns. The offset with the real sources is now a few microvolts at every corner.
+
+## Decision set by numerical noise
+
+With a 4 um minimum-length tail switch the pair charged its drains to the latch threshold in
+about 50 ps, the integration gain was near 5, and the outcome for inputs within 2 mV of the
+threshold changed from run to run of the input value (not monotonic). A 1 um by 1 um tail
+limits the pair current so the drains integrate for about a nanosecond, and decisions are
+monotonic down to 0.25 mV. The bench also needs a 0.2 ns maximum step: with 1 ns the same
+circuit gave non-monotonic decisions again.
