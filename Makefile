@@ -41,7 +41,12 @@ resnet:
 test: setup all
 	$(PYTHON) -m pytest -q tests
 
-check: test signoff
+# unit tests, then the whole sign-off run; the open items are printed after the verdict
+check: test
+	status=0; signoff run signoff/sense.toml || status=$$?; \
+	echo; echo "Pending (signoff/pending):"; \
+	grep -vE '^[[:space:]]*(#|$$)' signoff/pending || true; \
+	exit $$status
 
 signoff: all
 	signoff run signoff/sense.toml

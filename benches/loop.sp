@@ -21,7 +21,6 @@ Xwire_tapn tapn 0 cparasitic c=20f
 Vprobe inn_ota inn_switch dc 0 ac 1
 
 .control
-op
 ac dec 40 1k 1g
 let loop_gain = -v(inn_switch) / v(inn_ota)
 let loop_db = db(loop_gain)

@@ -1,0 +1,44 @@
+# OTA design notes
+
+Failures met while designing circuits/ota.spice, with what fixed each one.
+
+## No room for a diode load under the input pair
+
+The input pair's gates sit at ground when the sense input is near zero, so the pair's drains
+must stay near 0.15 V. A plain NMOS mirror load would need a gate-source drop there, and an
+sg13_lv_nmos at l = 1 um has an intrinsic gain of only about 25, which left the open-loop gain
+far short of the 74 dB that the gain-error budget needs. OUT also sits at VREF (0.3 V), which
+rules out an NMOS cascode at the output. The first stage is now folded. The pair's drains land
+on the sources of NMOS cascodes over wide NMOS sinks, and a cascoded wide-swing PMOS mirror
+closes the stage. The second stage is a PMOS driver, which keeps the first-stage output near
+0.6 V, over an NMOS sink that stays in weak inversion at OUT.
+
+## Sinks out of saturation when hot
+
+At ff_hot the sinks' saturation voltage grew while the cascode gate line, a diode over a
+weak NMOS, did not follow, and the pair's drains pressed against the sinks. The sinks were
+widened to 24 um at l = 2 um for a lower saturation voltage, and the weak NMOS under the
+cascode diode became an rhigh resistor. The bias current through it grows with temperature
+as the saturation voltage does, so the cascode keeps its margin at every corner. The headroom
+bench prints this margin as load_margin_mv.
+
+## Output sink short of its current
+
+The output sink's drain sits at OUT, well above the VBN diode's drain, and an l = 2 um NMOS
+carries noticeably more current at a higher drain voltage even in weak inversion. Ratioed by
+width alone, the output stage current came out off its target, so the sink and the diode
+were re-ratioed (64 um in 8 fingers against a 4 um diode) for about 50 uA at OUT = VREF.
+
+## Wide PMOS fingers lose their current
+
+A 48 um wide sg13_lv_pmos at l = 1 um drawn as one finger carries far less current than the
+same width in four fingers. An operating-point deck of the kit's PMOS at tt (source-gate 0.5 V,
+source-drain 0.6 V) gives 2.2 uA for one 48 um finger, 25 uA in two fingers, 49.2 uA in four
+and 50.4 uA in eight. The current per um is flat up to about 15 um a finger and falls to 80%
+at 20 um and 52% at 24 um. The model does not hold for wide single fingers, so every PMOS
+here is drawn with fingers of at most 12 um (the pair is 48 um in four fingers).
+
+## OUT floating in power-down
+
+With the driver's gate pulled to VDD in power-down, nothing held OUT, and the feedback arm
+and the ADC input drifted. A small NMOS now pulls OUT to ground while PD is high.
