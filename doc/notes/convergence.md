@@ -21,5 +21,6 @@ After R_U grew from 12 to 15 units, the loop bench at ss_cold no longer found an
 point. Gmin and source stepping failed as before, and the transient fallback then stopped
 with "timestep too small" at the VREF node, which only a 10 ohm source resistance loads.
 Every run now also sets `cshunt=1e-16`, 0.1 fF from every node to ground, which gives the
-fallback a time constant at every node. The phase margin at ss_cold is 68.33 degrees with it
-and 68.36 degrees before the change (hand copies of the sign-off deck).
+fallback a time constant at every node. The phase margin at ss_cold is 68.33 degrees with it,
+against 68.36 degrees from a run without it where a second attempt at the operating point
+happened to succeed (hand copies of the sign-off deck).
