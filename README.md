@@ -57,12 +57,15 @@ into .venv.
 
 ## Running
 
-On a fresh machine two commands do all the set-up and work:
+On a fresh machine two commands do all the set-up and the work. Both create the Python
+environment and build the logic from source first.
 
 | Command | What it does |
 |---|---|
-| `make calibrate` | Builds the logic and runs the whole front end calibrating itself at the typical corner, with its figures printed |
-| `bash .ci/run` | Installs what is missing, builds everything, runs the unit tests and the whole sign-off run |
+| `make calibrate` | Runs the whole front end calibrating itself at the typical corner and prints its figures |
+| `make check` | Runs the unit tests and the whole sign-off run, then prints signoff/pending |
 
-Other targets: `make test` (unit tests), `make signoff` (the sign-off run alone), `make sizing`
-(device sweeps and EKV tables), `make charts`, `make apply-sizing` (writes W from the tables).
+`.ci/run` installs the system packages that are missing (python3-venv, make, patch, rsync)
+and calls `make check`. Other targets are `make test` (unit tests only), `make signoff` (the
+sign-off run alone), `make sizing` (device sweeps and EKV tables), `make charts` and
+`make apply-sizing` (writes W from the tables into the netlists).

@@ -17,3 +17,14 @@ threshold changed from run to run of the input value (not monotonic). A 1 um by 
 limits the pair current so the drains integrate for about a nanosecond, and decisions are
 monotonic down to 0.25 mV. The bench also needs a 0.2 ns maximum step: with 1 ns the same
 circuit gave non-monotonic decisions again.
+
+## Leakage at ff_hot
+
+The first bound on the comparator's static current was 0.1 uA. At ff_hot the comparator
+draws 0.16 uA late in evaluation (`signoff sim signoff/sense.toml comparator --corner
+ff_hot`), which is subthreshold leakage of the latched stage and not a bias path, since it
+is 4 nA at tt. The row now bounds the current at 0.5 uA, well under any standing bias
+current, and the leakage is counted again in the power-down current. The same run with six
+mismatch samples gave offsets from -2.82 to 1.86 mV, a sample sigma of 1.94 mV against the
+1.5 mV budget. The offset reaches the input divided by the integration gain of at least 110,
+so this costs about 3 uV of the calibrated offset's Gaussian share.
