@@ -27,4 +27,4 @@ is 4 nA at tt. The row now bounds the current at 0.5 uA, well under any standing
 current, and the leakage is counted again in the power-down current. The same run with six
 mismatch samples gave offsets from -2.82 to 1.86 mV, a sample sigma of 1.94 mV against the
 1.5 mV budget. The offset reaches the input divided by the integration gain of at least 110,
-so this costs about 3 uV of the calibrated offset's Gaussian share.
+so this term's sigma at the input grows from 14 to about 18 uV.
