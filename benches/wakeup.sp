@@ -24,11 +24,24 @@ tran 5n 14u
 let twake = 2u
 
 * last time that each output was outside 1% of its value at the end
-foreach node out out_low out_high
-  let final = v($node)[length(time) - 1]
-  let outside = abs(v($node) - final) gt 0.01 * abs(final)
-  let wake_us = (vecmax(outside * time) - twake) * 1e6
-  print wake_us
+let final = v(out)[length(time) - 1]
+let outside = abs(v(out) - final) gt 0.01 * abs(final)
+let wake_mid_us = (vecmax(outside * time) - twake) * 1e6
+let final = v(out_low)[length(time) - 1]
+let outside = abs(v(out_low) - final) gt 0.01 * abs(final)
+let wake_low_us = (vecmax(outside * time) - twake) * 1e6
+let final = v(out_high)[length(time) - 1]
+let outside = abs(v(out_high) - final) gt 0.01 * abs(final)
+let wake_high_us = (vecmax(outside * time) - twake) * 1e6
+
+* slowest of the three
+let wake_us = wake_mid_us
+if wake_low_us gt wake_us
+  let wake_us = wake_low_us
 end
+if wake_high_us gt wake_us
+  let wake_us = wake_high_us
+end
+print wake_mid_us wake_low_us wake_high_us wake_us
 .endc
 .end

@@ -2,15 +2,17 @@
 
 .subckt trimdac VDD VSS PD PDAC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF OUTL OUTR
 
-* unit sources, 10 um2 each so that a unit's sigma stays near 0.4%
-XMU5 source5 PDAC VDD VDD sg13_lv_pmos w=0.5u l=20u m=32 $ 32 units [size unit5]
-XMU4 source4 PDAC VDD VDD sg13_lv_pmos w=0.5u l=20u m=16 $ 16 units [size unit4]
-XMU3 source3 PDAC VDD VDD sg13_lv_pmos w=0.5u l=20u m=8 $ 8 units [size unit3]
-XMU2 source2 PDAC VDD VDD sg13_lv_pmos w=0.5u l=20u m=4 $ 4 units [size unit2]
-XMU1 source1 PDAC VDD VDD sg13_lv_pmos w=0.5u l=20u m=2 $ 2 units [size unit1]
-XMU0 source0 PDAC VDD VDD sg13_lv_pmos w=0.5u l=20u $ one unit, IU [size unit0]
-XMUH1 half_stack PDAC VDD VDD sg13_lv_pmos w=0.5u l=20u $ two units in series give half a unit, so HALF moves the input by half an LSB [size half_top]
-XMUH2 source_half PDAC half_stack VDD sg13_lv_pmos w=0.5u l=20u $ second of the stack [size half_bottom]
+* unit groups, bit k from 2^k units
+Xbit5 source5 PDAC VDD trimdac_units32
+Xbit4 source4 PDAC VDD trimdac_units16
+Xbit3 source3 PDAC VDD trimdac_units8
+Xbit2 source2 PDAC VDD trimdac_units4
+Xbit1 source1 PDAC VDD trimdac_units2
+Xbit0 source0 PDAC VDD VDD trimdac_unit
+
+* Two units in series give half a unit, so HALF moves the input by half an LSB.
+Xhalf_top half_stack PDAC VDD VDD trimdac_unit
+Xhalf_bottom source_half PDAC half_stack VDD trimdac_unit
 
 * A set bit steers its units into OUTR, which lowers OUT. HALF steers the half cell into OUTL.
 Xsteer5 VDD VSS source5 TRIM5 OUTL OUTR trimdac_steer
@@ -22,6 +24,42 @@ Xsteer0 VDD VSS source0 TRIM0 OUTL OUTR trimdac_steer
 Xsteer_half VDD VSS source_half HALF OUTR OUTL trimdac_steer
 
 .ends trimdac
+
+* One current unit, three 1.5 um x 20 um segments in series. Every unit is its own instance
+* because the kit draws one dw, dl and threshold error per instance, and an m= line would
+* give all its copies the same error. Each segment draws its own, so the stack's sigma is
+* near 0.3% at 24 nA.
+.subckt trimdac_unit DRAIN GATE SOURCE WELL
+XMtop upper GATE SOURCE WELL sg13_lv_pmos w=1.5u l=20u $ [size unit_top]
+XMmiddle lower GATE upper WELL sg13_lv_pmos w=1.5u l=20u $ [size unit_middle]
+XMbottom DRAIN GATE lower WELL sg13_lv_pmos w=1.5u l=20u $ [size unit_bottom]
+.ends trimdac_unit
+
+* binary groups of units
+.subckt trimdac_units2 DRAIN GATE VDD
+Xa DRAIN GATE VDD VDD trimdac_unit
+Xb DRAIN GATE VDD VDD trimdac_unit
+.ends trimdac_units2
+
+.subckt trimdac_units4 DRAIN GATE VDD
+Xa DRAIN GATE VDD trimdac_units2
+Xb DRAIN GATE VDD trimdac_units2
+.ends trimdac_units4
+
+.subckt trimdac_units8 DRAIN GATE VDD
+Xa DRAIN GATE VDD trimdac_units4
+Xb DRAIN GATE VDD trimdac_units4
+.ends trimdac_units8
+
+.subckt trimdac_units16 DRAIN GATE VDD
+Xa DRAIN GATE VDD trimdac_units8
+Xb DRAIN GATE VDD trimdac_units8
+.ends trimdac_units16
+
+.subckt trimdac_units32 DRAIN GATE VDD
+Xa DRAIN GATE VDD trimdac_units16
+Xb DRAIN GATE VDD trimdac_units16
+.ends trimdac_units32
 
 .subckt trimdac_steer VDD VSS SOURCE SEL OUTL OUTR
 XML OUTL SEL SOURCE VDD sg13_lv_pmos w=0.5u l=0.13u $ steering, under 1 uA
