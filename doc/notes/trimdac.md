@@ -33,7 +33,8 @@ reference units).
 The loop OTA's 0.15 um x 8 um NMOS mirrors gave V(ru) minus VREF from -5.9 to +5.4 mV over
 11 seeds at tt, about 4 mV sigma or 1.3% of VREF, which the trim step carries. The OTA now
 runs 0.65 uA a side with 1:1 mirrors whose NMOS devices are 37 um2 and whose PMOS devices are
-38 um2, all in five fingers of one width. OFFSET_LINE
+38 um2, all in five fingers of one width. The hand estimate is near 1 mV sigma, about
+0.3% of VREF. It has not yet been measured over seeds.
 
 ## Wake-up is set by the units' turn-on
 
@@ -57,3 +58,17 @@ in power-down, so that the units' channels are already formed at wake-up. It nee
 that fits in the power-down budget. The other trades unit sigma for speed with shorter
 units, for example two 2 um x 20 um segments near 0.40%, which would turn on in under half
 the time.
+
+## Operating point at ss_cold with mismatch
+
+`trim --corner ss_cold` gives span 8.17 mV, step 0.259 mV and DNL 0.009 LSB on the nominal
+schematic, and 7.96 and 8.73 mV span, 0.253 and 0.277 mV step and 0.033 and 0.016 LSB DNL in
+two samples that converged. Three of the six samples end with the operating point not found
+after gmin and source stepping, and a fourth gives NaN on every node. This is open. The
+nominal ss_cold run also needs gmin stepping, so the next step is to find the node that
+stalls, likely in the loop OTA or the unit stacks' inner nodes, and to give it a defined
+path in the netlist rather than ease the bench.
+
+At ff_hot (`trim --corner ff_hot`) the six samples give span 8.43 to 9.31 mV, step 0.269 to
+0.297 mV and DNL 0.001 to 0.018 LSB. The step's spread there and at tt comes mostly from the
+bias core, which is being changed separately.
