@@ -81,10 +81,10 @@ XMpb_sw PBIAS enq npb VSS sg13_lv_nmos w=0.5u l=0.13u
 XMpb_i npb ng npb2 VSS sg13_lv_nmos w=0.5u l=1u $ about 5 uA at tt, short to keep ng light [size pboost_sink]
 XMpb_cut npb2 pdb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* VREF/R_U reference: 16 DAC units into R_U, so each unit carries VREF/R_U/16. R_U is 30
-* units (about 780 kohm), so a unit carries about 24 nA and the trim step at the input is near
-* 0.27 mV. Half as many reference units as the DAC's top bit keep PDAC lighter.
-Xref rs PDAC VDD bias_units16
+* VREF/R_U reference: 32 DAC units into R_U, so each unit carries VREF/R_U/32. R_U is 15
+* units (about 390 kohm), so a unit carries about 24 nA and the trim step at the input is near
+* 0.27 mV. The low R_U keeps the pole at ru well above the loop's crossing.
+Xref rs PDAC VDD bias_units32
 XSref ru PD rs VDD sg13_lv_pmos w=0.5u l=0.13u
 XRU1 ru ru1 VSS rhigh w=1u l=17.5u
 XRU2 ru1 ru2 VSS rhigh w=1u l=17.5u
@@ -100,46 +100,32 @@ XRU11 ru10 ru11 VSS rhigh w=1u l=17.5u
 XRU12 ru11 ru12 VSS rhigh w=1u l=17.5u
 XRU13 ru12 ru13 VSS rhigh w=1u l=17.5u
 XRU14 ru13 ru14 VSS rhigh w=1u l=17.5u
-XRU15 ru14 ru15 VSS rhigh w=1u l=17.5u
-XRU16 ru15 ru16 VSS rhigh w=1u l=17.5u
-XRU17 ru16 ru17 VSS rhigh w=1u l=17.5u
-XRU18 ru17 ru18 VSS rhigh w=1u l=17.5u
-XRU19 ru18 ru19 VSS rhigh w=1u l=17.5u
-XRU20 ru19 ru20 VSS rhigh w=1u l=17.5u
-XRU21 ru20 ru21 VSS rhigh w=1u l=17.5u
-XRU22 ru21 ru22 VSS rhigh w=1u l=17.5u
-XRU23 ru22 ru23 VSS rhigh w=1u l=17.5u
-XRU24 ru23 ru24 VSS rhigh w=1u l=17.5u
-XRU25 ru24 ru25 VSS rhigh w=1u l=17.5u
-XRU26 ru25 ru26 VSS rhigh w=1u l=17.5u
-XRU27 ru26 ru27 VSS rhigh w=1u l=17.5u
-XRU28 ru27 ru28 VSS rhigh w=1u l=17.5u
-XRU29 ru28 ru29 VSS rhigh w=1u l=17.5u
-XRU30 ru29 VSS VSS rhigh w=1u l=17.5u
+XRU15 ru14 VSS VSS rhigh w=1u l=17.5u
 
-* Current-mirror OTA that holds V(ru) at VREF and drives PDAC directly. The 1:1 output
-* mirrors and the long mirror devices keep the offset near 1 mV, and 0.65 uA a side slews
-* the residue that the boost leaves on the loaded line.
-XMt tail pg nt VDD sg13_lv_pmos w=6u l=1u ng=5 $ 5x the old 0.25 uA tail, fingers of one width [size loop_tail]
+* Current-mirror OTA that holds V(ru) at VREF and drives PDAC directly. PDAC, with about
+* 14 pF of unit gates, is the dominant pole near 0.4 MHz. Every inner node is kept under
+* 0.2 pF so that its pole lies above 2 MHz, which bounds the area of the mirrors and so
+* their share of the offset.
+XMt tail pg nt VDD sg13_lv_pmos w=4u l=1u $ 0.84 uA at the pair's density [size loop_tail]
 XSt nt PD VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMa da ru tail tail sg13_lv_pmos w=10u l=4u ng=5 $ 0.5 mV offset sigma as a pair [size loop_pair_a]
-XMb db VREF tail tail sg13_lv_pmos w=10u l=4u ng=5 $ same as loop_pair_a [size loop_pair_b]
-XMna ca da VSS VSS sg13_lv_nmos w=1.85u l=20u ng=5 $ gm/ID near 9 on 37 um2 keeps the mirror's share of the offset low [size loop_diode_a]
-XMnac da vcn ca VSS sg13_lv_nmos w=1u l=2u ng=5 $ core_casc's current density [size loop_casc_a]
-XMnb cb db VSS VSS sg13_lv_nmos w=1.85u l=20u ng=5 $ same as loop_diode_a [size loop_diode_b]
-XMnbc db vcn cb VSS sg13_lv_nmos w=1u l=2u ng=5 $ same as loop_casc_a [size loop_casc_b]
-XMno co da nno VSS sg13_lv_nmos w=1.85u l=20u ng=5 $ same as loop_diode_a [size loop_sink]
-XMnoc PDAC vcn co VSS sg13_lv_nmos w=1u l=2u ng=5 $ same as loop_casc_a [size loop_sink_casc]
+XMa da ru tail tail sg13_lv_pmos w=4u l=4u $ 0.8 mV offset sigma as a pair, 0.1 pF on ru [size loop_pair_a]
+XMb db VREF tail tail sg13_lv_pmos w=4u l=4u $ same as loop_pair_a [size loop_pair_b]
+XMna ca da VSS VSS sg13_lv_nmos w=1u l=10u $ gm/ID near 9, pole near 4 MHz [size loop_diode_a]
+XMnac da vcn ca VSS sg13_lv_nmos w=1u l=2u [size loop_casc_a]
+XMnb cb db VSS VSS sg13_lv_nmos w=1u l=10u $ same as loop_diode_a [size loop_diode_b]
+XMnbc db vcn cb VSS sg13_lv_nmos w=1u l=2u [size loop_casc_b]
+XMno co da nno VSS sg13_lv_nmos w=1u l=10u $ same as loop_diode_a [size loop_sink]
+XMnoc PDAC vcn co VSS sg13_lv_nmos w=1u l=2u [size loop_sink_casc]
 XSno nno pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMnc cc db nnc VSS sg13_lv_nmos w=1.85u l=20u ng=5 $ same as loop_diode_a [size loop_copy]
-XMncc dc vcn cc VSS sg13_lv_nmos w=1u l=2u ng=5 $ same as loop_casc_a [size loop_copy_casc]
+XMnc cc db nnc VSS sg13_lv_nmos w=1u l=10u $ same as loop_diode_a [size loop_copy]
+XMncc dc vcn cc VSS sg13_lv_nmos w=1u l=2u [size loop_copy_casc]
 XSnc nnc pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMpc dc dc VDD VDD sg13_lv_pmos w=3.85u l=10u ng=5 $ pole near 2 MHz, far above the loop's 0.1 MHz crossing [size loop_pdiode]
-XMpo PDAC dc VDD VDD sg13_lv_pmos w=3.85u l=10u ng=5 $ same as loop_pdiode [size loop_source]
+XMpc dc dc VDD VDD sg13_lv_pmos w=1u l=5u $ pole near 8 MHz [size loop_pdiode]
+XMpo PDAC dc VDD VDD sg13_lv_pmos w=1u l=5u $ same as loop_pdiode [size loop_source]
 
 * PDAC slew boost. A 2 um PMOS settles far faster than ru, so it senses PDAC itself and stops
 * the boost once the line is within about 10 mV of its final value.
-XMds zz1 PDAC VDD VDD sg13_lv_pmos w=2u l=2u $ wider than 28 units of W/L, since the 60 um units carry less than W/L predicts; stops the boost near 90% [size dboost_sense]
+XMds zz1 PDAC VDD VDD sg13_lv_pmos w=2.8u l=2u $ W/L of 28 units, 0.67 uA when settled, so the boost stops near 90% [size dboost_sense]
 XMds_cut zz PD zz1 VDD sg13_lv_pmos w=0.3u l=0.13u
 XMdt zz ng nzt VSS sg13_lv_nmos w=0.15u l=4u $ 0.6 uA threshold [size dboost_ref]
 XMdt_cut nzt den VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -166,12 +152,9 @@ Xwire_vcn vcn VSS cparasitic c=3f
 Xwire_ru ru VSS cparasitic c=3f
 .ends bias
 
-* One reference unit, the DAC unit's three segments. Every unit is its own instance so that
-* each draws its own mismatch.
+* One reference unit, the DAC unit's device, each its own instance for its own mismatch
 .subckt bias_unit DRAIN GATE SOURCE WELL
-XMtop upper GATE SOURCE WELL sg13_lv_pmos w=1.5u l=20u $ [size ref_top]
-XMmiddle lower GATE upper WELL sg13_lv_pmos w=1.5u l=20u $ [size ref_middle]
-XMbottom DRAIN GATE lower WELL sg13_lv_pmos w=1.5u l=20u $ [size ref_bottom]
+XM DRAIN GATE SOURCE WELL sg13_lv_pmos w=1u l=20u $ same as the DAC unit [size ref_unit]
 .ends bias_unit
 
 * binary groups of reference units
@@ -194,3 +177,8 @@ Xb DRAIN GATE VDD bias_units4
 Xa DRAIN GATE VDD bias_units8
 Xb DRAIN GATE VDD bias_units8
 .ends bias_units16
+
+.subckt bias_units32 DRAIN GATE VDD
+Xa DRAIN GATE VDD bias_units16
+Xb DRAIN GATE VDD bias_units16
+.ends bias_units32

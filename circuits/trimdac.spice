@@ -25,14 +25,10 @@ Xsteer_half VDD VSS source_half HALF OUTR OUTL trimdac_steer
 
 .ends trimdac
 
-* One current unit, three 1.5 um x 20 um segments in series. Every unit is its own instance
-* because the kit draws one dw, dl and threshold error per instance, and an m= line would
-* give all its copies the same error. Each segment draws its own, so the stack's sigma is
-* near 0.3% at 24 nA.
+* One current unit. Every unit is its own instance because the kit draws one dw, dl and
+* threshold error per instance, and an m= line would give all its copies the same error.
 .subckt trimdac_unit DRAIN GATE SOURCE WELL
-XMtop upper GATE SOURCE WELL sg13_lv_pmos w=1.5u l=20u $ [size unit_top]
-XMmiddle lower GATE upper WELL sg13_lv_pmos w=1.5u l=20u $ [size unit_middle]
-XMbottom DRAIN GATE lower WELL sg13_lv_pmos w=1.5u l=20u $ [size unit_bottom]
+XM DRAIN GATE SOURCE WELL sg13_lv_pmos w=1u l=20u $ 1 um keeps the 4 nm width error at 0.4%, 20 um keeps the channel quick at wake-up [size unit]
 .ends trimdac_unit
 
 * binary groups of units
