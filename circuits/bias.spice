@@ -6,43 +6,58 @@
 XMpdn pdb PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMpdp pdb PD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
-* Beta multiplier. The core PMOS devices have the OTA input pair's length and current
-* density, so the pair's gm follows 1/R_B. R_B, R_C and R_U are 26 kohm units of one rhigh.
-XM1 pg pg VDD VDD sg13_lv_pmos w=1.84u l=1u $ the pair's 0.21 uA/um at 0.38 uA, gm/ID near 20 [size core_ref]
-XM2 m2d pg sb sb sg13_lv_pmos w=7.36u l=1u ng=4 $ 4x core_ref in its own well, so I R_B is set by the gate-source drops alone [size core_deg]
-XRB1 VDD rb1 VSS rhigh w=1u l=17.5u
-XRB2 rb1 rb2 VSS rhigh w=1u l=17.5u
-XRB3 rb2 rb3 VSS rhigh w=1u l=17.5u
-XRB4 rb3 rb4 VSS rhigh w=1u l=17.5u
-XRB5 rb4 rb5 VSS rhigh w=1u l=17.5u
-XRB6 rb5 sb VSS rhigh w=1u l=17.5u
-XSm2 vcn PD m2d VDD sg13_lv_pmos w=1u l=0.13u
-XM3 c3 ng n3 VSS sg13_lv_nmos w=0.25u l=10u $ gm/ID near 6, so its 2.5 mV sigma moves the current under 2% [size core_mirror]
-XM4 c4 ng n4 VSS sg13_lv_nmos w=0.25u l=10u $ same as core_mirror [size core_diode]
-XM3C pg vcn c3 VSS sg13_lv_nmos w=0.5u l=2u $ cascode, an l = 2 um NMOS carries 19% more at 0.7 V than at 0.3 V [size core_casc]
-XM4C ng vcn c4 VSS sg13_lv_nmos w=0.5u l=2u $ same as core_casc [size core_casc_diode]
-XS3 n3 pdb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XS4 n4 pdb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* Beta multiplier. The pair's gm follows 1/R_B. R_B, R_C and R_U are 26 kohm units of one
+* rhigh, and R_B is six parallel strings of four units, because the kit's rhigh mismatch on
+* two units alone moved the gm by 0.6%.
+* XM1 runs at 3.4 times the pair's inversion level on purpose. At equal levels the pair's gm
+* times R_B fell 6% from tt to ff_hot and rose 3% at ss_cold, since the inversion level
+* follows 1/R_B over the corners. With the core this much deeper in moderate inversion the
+* two slopes cancel to within 1%.
+XM1 pc pc VDD VDD sg13_lv_pmos w=21u l=2u ng=3 $ 3.4x the pair's current per square, 6.8 uA [size core_ref]
+XM2 m2d pc sb sb sg13_lv_pmos w=189u l=2u ng=27 $ 9x core_ref in its own well, so I R_B is near 120 mV and its offset against XM1 is a 0.3% error [size core_deg]
+XRB1A VDD rb1a VSS rhigh w=1u l=17.5u
+XRB1B rb1a rb1b VSS rhigh w=1u l=17.5u
+XRB1C rb1b rb1c VSS rhigh w=1u l=17.5u
+XRB1D rb1c sb VSS rhigh w=1u l=17.5u
+XRB2A VDD rb2a VSS rhigh w=1u l=17.5u
+XRB2B rb2a rb2b VSS rhigh w=1u l=17.5u
+XRB2C rb2b rb2c VSS rhigh w=1u l=17.5u
+XRB2D rb2c sb VSS rhigh w=1u l=17.5u
+XRB3A VDD rb3a VSS rhigh w=1u l=17.5u
+XRB3B rb3a rb3b VSS rhigh w=1u l=17.5u
+XRB3C rb3b rb3c VSS rhigh w=1u l=17.5u
+XRB3D rb3c sb VSS rhigh w=1u l=17.5u
+XRB4A VDD rb4a VSS rhigh w=1u l=17.5u
+XRB4B rb4a rb4b VSS rhigh w=1u l=17.5u
+XRB4C rb4b rb4c VSS rhigh w=1u l=17.5u
+XRB4D rb4c sb VSS rhigh w=1u l=17.5u
+XRB5A VDD rb5a VSS rhigh w=1u l=17.5u
+XRB5B rb5a rb5b VSS rhigh w=1u l=17.5u
+XRB5C rb5b rb5c VSS rhigh w=1u l=17.5u
+XRB5D rb5c sb VSS rhigh w=1u l=17.5u
+XRB6A VDD rb6a VSS rhigh w=1u l=17.5u
+XRB6B rb6a rb6b VSS rhigh w=1u l=17.5u
+XRB6C rb6b rb6c VSS rhigh w=1u l=17.5u
+XRB6D rb6c sb VSS rhigh w=1u l=17.5u
+XSm2 vcn PD m2d VDD sg13_lv_pmos w=2u l=0.13u
+XM3 c3 ng n3 VSS sg13_lv_nmos w=4.5u l=10u ng=3 $ gm/ID near 6 on 45 um2, and its error on I is divided by ln 9 [size core_mirror]
+XM4 c4 ng n4 VSS sg13_lv_nmos w=4.5u l=10u ng=3 $ same as core_mirror [size core_diode]
+XM3C pc vcn c3 VSS sg13_lv_nmos w=9u l=2u ng=3 $ cascode, an l = 2 um NMOS carries 19% more at 0.7 V than at 0.3 V [size core_casc]
+XM4C ng vcn c4 VSS sg13_lv_nmos w=9u l=2u ng=3 $ same as core_casc [size core_casc_diode]
+XS3 n3 pdb VSS VSS sg13_lv_nmos w=3u l=0.13u
+XS4 n4 pdb VSS VSS sg13_lv_nmos w=3u l=0.13u
 
-* Cascode gate line. The core current through R_C lifts vcn about 0.1 V above ng, which
+* Cascode gate line. The core current through R_C lifts vcn about 0.12 V above ng, which
 * puts the mirrors' drains 0.2 to 0.45 V up over the corners.
-XRC1 vcn rc1 VSS rhigh w=1u l=17.5u
-XRC2 rc1 rc2 VSS rhigh w=1u l=17.5u
-XRC3 rc2 rc3 VSS rhigh w=1u l=17.5u
-XRC4 rc3 rc4 VSS rhigh w=1u l=17.5u
-XRC5 rc4 rc5 VSS rhigh w=1u l=17.5u
-XRC6 rc5 rc6 VSS rhigh w=1u l=17.5u
-XRC7 rc6 rc7 VSS rhigh w=1u l=17.5u
-XRC8 rc7 rc8 VSS rhigh w=1u l=17.5u
-XRC9 rc8 rc9 VSS rhigh w=1u l=17.5u
-XRC10 rc9 rc10 VSS rhigh w=1u l=17.5u
-XRC11 rc10 ng VSS rhigh w=1u l=17.5u
+XRC1 vcn ng VSS rhigh w=1u l=17.5u
+XRC2 vcn rc1 VSS rhigh w=1u l=17.5u
+XRC3 rc1 ng VSS rhigh w=1u l=17.5u
 
-* Start-up. kick is high after power-up and in PD, and pulls pg towards ng until the
+* Start-up. kick is high after power-up and in PD, and pulls pc towards ng until the
 * core's own NMOS line carries current, then the latch cuts every path.
-XMst_kick pg kick nk VSS sg13_lv_nmos w=0.3u l=2u
+XMst_kick pc kick nk VSS sg13_lv_nmos w=0.3u l=2u
 XMst_en nk pdb ng VSS sg13_lv_nmos w=0.3u l=0.13u
-XMst_sense kick ng ns VSS sg13_lv_nmos w=0.25u l=10u $ copy of core_diode, at least twice the hold's current at every corner [size start_sense]
+XMst_sense kick ng ns VSS sg13_lv_nmos w=0.25u l=10u $ a sixth of a core_diode finger, far above the hold's current at every corner [size start_sense]
 XMst_cut ns pdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMst_hold kick kickb kh VDD sg13_lv_pmos w=0.15u l=20u
 XMst_hold2 kh kickb VDD VDD sg13_lv_pmos w=0.15u l=20u
@@ -54,18 +69,18 @@ XMst_invp kickb kick VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMst_ck VDD kick VDD VDD sg13_lv_pmos w=1u l=1u
 XMst_ckb VSS kickb VSS VSS sg13_lv_nmos w=1u l=1u
 
-* NMOS line for the PBIAS sink, kept off ng so that the core settles in about 150 ns
-XMnl_src nl pg nls VDD sg13_lv_pmos w=1.84u l=1u $ copy of core_ref [size line_source]
-XSnl nls PD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMnlc nl vcn nlb VSS sg13_lv_nmos w=0.5u l=2u $ same as core_casc [size line_casc]
-XMnl nlb nl nln VSS sg13_lv_nmos w=0.25u l=10u $ same as core_diode [size line_diode]
-XSnl2 nln pdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* pg line at the pair's current density, for the loop tail
+XMgn cg ng gn VSS sg13_lv_nmos w=1.5u l=10u $ one core_diode finger [size pg_sink]
+XMgnc pg vcn cg VSS sg13_lv_nmos w=3u l=2u $ one core_casc finger [size pg_casc]
+XSgn gn pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMgp pg pg VDD VDD sg13_lv_pmos w=12u l=1u $ one 12u finger of the input pair at its density [size pg_diode]
 
-* PBIAS diode
-XM5 c5 nl n5 VSS sg13_lv_nmos w=1.5u l=10u ng=6 $ 6x core_diode, 2.24 uA [size pbias_sink]
-XM5C PBIAS vcn c5 VSS sg13_lv_nmos w=3u l=2u ng=6 $ 6x core_casc [size pbias_casc]
-XS5 n5 pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
-XM6 PBIAS PBIAS VDD VDD sg13_lv_pmos w=1.8u l=2u $ narrower than 2u so that a 2u/2u device at PBIAS carries 2.5 uA [size pbias_diode]
+* PBIAS diode. The sink hangs on ng itself, since a PMOS copy of XM1 in weak inversion
+* would add a 4% current error of its own.
+XM5 c5 ng n5 VSS sg13_lv_nmos w=12u l=10u ng=8 $ 8 core_diode fingers, 18.2 uA [size pbias_sink]
+XM5C PBIAS vcn c5 VSS sg13_lv_nmos w=24u l=2u ng=8 $ 8 core_casc fingers [size pbias_casc]
+XS5 n5 pdb VSS VSS sg13_lv_nmos w=8u l=0.13u
+XM6 PBIAS PBIAS VDD VDD sg13_lv_pmos w=16u l=2u ng=2 $ the OTA tail's two 8u fingers, so the tail copies it 1:1 [size pbias_diode]
 
 * PBIAS slew boost, on from PD or power-up until the sense copy passes its threshold
 XMq_sense yq1 PBIAS VDD VDD sg13_lv_pmos w=0.5u l=2u $ a quarter of the 2u/2u reference, 0.7 uA when settled [size pboost_sense]
@@ -136,6 +151,7 @@ XMbi nb ng nb2 VSS sg13_lv_nmos w=2u l=2u $ about 12 uA at tt, slews PDAC near 1
 XMbc nb2 pdb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * power-down pull-ups
+XSpc pc pdb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XSpg pg pdb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XSng ng PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XSpb PBIAS pdb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -143,6 +159,7 @@ XSpdac PDAC pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XSdc dc pdb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * wiring estimate
+Xwire_pc pc VSS cparasitic c=3f
 Xwire_pg pg VSS cparasitic c=3f
 Xwire_ng ng VSS cparasitic c=3f
 Xwire_vcn vcn VSS cparasitic c=3f

@@ -1,8 +1,10 @@
 # Bias design notes
 
 Failures met while designing circuits/bias.spice, with what fixed each one. The runs
-were hand decks under the bias run folder and, at the end, `signoff sim signoff/sense.toml
-startup`.
+were hand decks under the bias run folder and `signoff sim signoff/sense.toml BENCH --corner
+CORNER`. The pair gm deck is /work/runs/bias/gm/gm.py. It holds the bias, the OTA tail and a
+copy of the input pair without mismatch, and prints the pair's gm and the tail current for the
+nominal models and for each mismatch seed.
 
 ## PDAC boost stopped late and overshot
 
@@ -40,9 +42,11 @@ limits itself as the two lines meet, and the latch senses ng through a copy of t
 ## Slow core line
 
 The PBIAS sink (six core-diode fingers at l = 10 um) and the boost thresholds hung on ng, and
-the core settled with a 250 ns time constant (measured by an AC current into ng). They now sit
-on their own line nl, fed by a PMOS copy of the core, and the core line settles in about
-150 ns.
+the core settled with a 250 ns time constant (measured by an AC current into ng). They were
+moved to their own line nl, fed by a PMOS copy of the core, and the core line settled in about
+150 ns. That copy later proved to be the largest mismatch term (see below), so the sink hangs
+on ng again. With the core at 6.8 uA instead of 0.38 uA the line is fast enough, and the bias
+settles 0.57 us after a 1 us ramp at tt.
 
 ## Boost latch floated on a fast ramp
 
@@ -57,3 +61,59 @@ The reference units have their transit frequency near 0.8 MHz, and their charge 
 adds phase lag in the feedback path near the loop's crossover. The loop crosses at 0.77 to
 0.85 MHz with 46 to 56 degrees of phase margin. A faster loop would need reference devices
 unlike the DAC units, which would break the current ratio.
+
+## Pair gm spread from the bias chain
+
+The trim bench at tt gave a step of 0.244 to 0.287 mV over six mismatch samples (sigma 0.016,
+`trim --corner tt`), and the pair gm deck gave a gm sigma of 7.1% and a tail current sigma of
+10% over 12 seeds at tt. The core devices were small (XM1 1.84u/1u against an I R_B near
+60 mV), the PBIAS line came from a PMOS copy of XM1 in weak inversion, the NMOS mirrors were
+0.25u/10u, and the 1.8u/2u PBIAS diode was copied 9 times into the 16u/2u tail. The core now
+carries 6.8 uA with K = 9, the sink XM5 hangs on ng with fingers of the core diode's width,
+and the PBIAS diode XM6 has the tail's two 8 um fingers and carries the tail's 18.2 uA. The
+bias block draws 35.5 uA at tt instead of 5.1 uA (`startup --corner tt`).
+
+## Mismatch of the R_B units
+
+With R_B as two parallel units, the pair gm deck with mismatch only on R_B gave a gm sigma of
+0.57% at tt, the largest term left. The kit gives every rhigh instance its own sheet, width
+and length draw (resistors_mod_mismatch.lib), so two units average little. R_B is now six
+parallel strings of four units. The other terms in the same split were 0.39% for the core
+NMOS mirror, 0.30% for XM1 and XM2, 0.26% each for XM6 and the tail, and 0.19% for the sink.
+
+## Pair gm did not track 1/R_B over the corners
+
+With XM1 at the pair's current density, the trim step came out 0.266 mV at tt, 0.258 mV at
+ss_cold and 0.283 mV at ff_hot (`trim --corner` at each corner, nominal models). The pair gm
+deck showed gm times one R unit 3.2% above tt at ss_cold and 6.0% below at ff_hot, against
++1.2% and -5.6% for the first design. The inversion level follows 1/(Kp UT R) and rhigh moves
+by about 35% over the corners, and at a common inversion level in moderate inversion the
+product gm R_B falls as the level rises. XM1 and XM2 now run at 3.4 times the pair's current
+per square, where the rising I R_B of the core and the falling gm/ID of the pair cancel. They
+are 2 um long so that XM1 keeps about the area of the 1 um version. The same deck now gives -0.1%
+at ss_cold and -1.0% at ff_hot, and the trim step is 0.267, 0.267 and 0.270 mV at tt, ss_cold
+and ff_hot.
+
+The loop tail in the reference copies pg, so pg is no longer the core diode. A separate PMOS
+diode, one 12u/1u finger of the pair fed by one core-diode finger, keeps pg at the pair's
+density and the loop tail at its former current. The loop bench gives 65 degrees of phase
+margin at tt (`loop --corner tt`).
+
+## Operating point lost in one mismatch sample
+
+With XM1 at 19.8 um the trim bench's operating point failed in sample 2 at tt, after gmin
+stepping, source stepping and the transient operating point had all failed. At 21 um every
+run at the three corners gives a value, but at ss_cold every operating point still needs the
+transient fallback after gmin and source stepping fail. The circuit before the inversion
+offset converged directly at ss_cold (`trim --corner ss_cold`). Either the dense core alone or
+the separate pg line alone brings the failures back at ss_cold, and the cause was not found,
+so any change near the core should be followed by a trim run with mismatch at ss_cold.
+
+## Where the trim step spread now comes from
+
+The trim bench with mismatch gives 0.256 to 0.274 mV at tt, 0.256 to 0.275 mV at ss_cold and
+0.259 to 0.277 mV at ff_hot (sigma 0.006 mV at each corner), so one sample of six is still
+below 0.26 mV at every corner. The same six seeds at tt with mismatch only on this block's
+bias chain and the OTA tail give 0.265 to 0.270 mV (sigma 0.0015 mV, 0.6%). The pair gm deck
+with the same restriction gives a gm sigma of 0.8% over 12 seeds. The rest of the spread
+comes from the reference loop, R_U and the DAC units.
