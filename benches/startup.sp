@@ -28,14 +28,14 @@ Xota_vcn ota_drain pbias vdd vdd sg13_lv_pmos w=2u l=2u
 
 * trim DAC on PDAC, 63 units and the half cell, drains near the OTA load
 Vdac_drain dac_drain 0 0.45
-Xdac_units dac_drain pdac vdd vdd sg13_lv_pmos w=0.5u l=20u m=63
-Xdac_half dac_drain pdac vdd vdd sg13_lv_pmos w=0.5u l=40u
+Xdac_units dac_drain pdac vdd vdd sg13_lv_pmos w=1u l=20u m=63
+Xdac_half dac_drain pdac vdd vdd sg13_lv_pmos w=1u l=40u
 
 * monitors: a 2u/2u copy at PBIAS and one DAC unit at PDAC
 Vib_drain ib_drain 0 0.6
 Xib ib_drain pbias vdd vdd sg13_lv_pmos w=2u l=2u
 Viu_drain iu_drain 0 0.45
-Xiu iu_drain pdac vdd vdd sg13_lv_pmos w=0.5u l=20u
+Xiu iu_drain pdac vdd vdd sg13_lv_pmos w=1u l=20u
 
 * wiring estimate
 Xwire_pbias pbias 0 cparasitic c=30f

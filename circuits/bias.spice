@@ -126,21 +126,21 @@ XSt nt PD VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMa da ru tail tail sg13_lv_pmos w=4u l=4u $ 0.8 mV offset sigma as a pair, 0.1 pF on ru [size loop_pair_a]
 XMb db VREF tail tail sg13_lv_pmos w=4u l=4u $ same as loop_pair_a [size loop_pair_b]
 XMna ca da VSS VSS sg13_lv_nmos w=1u l=10u $ gm/ID near 9, pole near 4 MHz [size loop_diode_a]
-XMnac da vcn ca VSS sg13_lv_nmos w=1u l=2u [size loop_casc_a]
+XMnac da vcn ca VSS sg13_lv_nmos w=1u l=2u $ cascode [size loop_casc_a]
 XMnb cb db VSS VSS sg13_lv_nmos w=1u l=10u $ same as loop_diode_a [size loop_diode_b]
-XMnbc db vcn cb VSS sg13_lv_nmos w=1u l=2u [size loop_casc_b]
+XMnbc db vcn cb VSS sg13_lv_nmos w=1u l=2u $ cascode [size loop_casc_b]
 XMno co da nno VSS sg13_lv_nmos w=1u l=10u $ same as loop_diode_a [size loop_sink]
-XMnoc PDAC vcn co VSS sg13_lv_nmos w=1u l=2u [size loop_sink_casc]
+XMnoc PDAC vcn co VSS sg13_lv_nmos w=1u l=2u $ cascode [size loop_sink_casc]
 XSno nno pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMnc cc db nnc VSS sg13_lv_nmos w=1u l=10u $ same as loop_diode_a [size loop_copy]
-XMncc dc vcn cc VSS sg13_lv_nmos w=1u l=2u [size loop_copy_casc]
+XMncc dc vcn cc VSS sg13_lv_nmos w=1u l=2u $ cascode [size loop_copy_casc]
 XSnc nnc pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMpc dc dc VDD VDD sg13_lv_pmos w=1u l=5u $ pole near 8 MHz [size loop_pdiode]
 XMpo PDAC dc VDD VDD sg13_lv_pmos w=1u l=5u $ same as loop_pdiode [size loop_source]
 
 * PDAC slew boost. A 2 um PMOS settles far faster than ru, so it senses PDAC itself and stops
 * the boost once the line is within about 10 mV of its final value.
-XMds zz1 PDAC VDD VDD sg13_lv_pmos w=2.8u l=2u $ W/L of 28 units, 0.67 uA when settled, so the boost stops near 90% [size dboost_sense]
+XMds zz1 PDAC VDD VDD sg13_lv_pmos w=3.6u l=2u $ 0.74 uA at the settled PDAC, so the boost stops near 80% of the final unit current and its delay carries it close to final [size dboost_sense]
 XMds_cut zz PD zz1 VDD sg13_lv_pmos w=0.3u l=0.13u
 XMdt zz ng nzt VSS sg13_lv_nmos w=0.15u l=4u $ 0.6 uA threshold [size dboost_ref]
 XMdt_cut nzt den VSS VSS sg13_lv_nmos w=0.3u l=0.13u

@@ -55,12 +55,12 @@ boost never turned on, and PDAC took 3.6 us to settle. A small MOS capacitor now
 boost latch in its enabled state at power-up (zz to VSS, den to VDD, and the same on the PBIAS
 boost). PDAC now settles 1.0 us after the end of that ramp.
 
-## Loop bandwidth is set by the 20 um reference units
+## Reference loop phase margin
 
-The reference units have their transit frequency near 0.8 MHz, and their charge partition
-adds phase lag in the feedback path near the loop's crossover. The loop crosses at 0.77 to
-0.85 MHz with 46 to 56 degrees of phase margin. A faster loop would need reference devices
-unlike the DAC units, which would break the current ratio.
+The first reference loop crossed at 0.77 to 0.85 MHz with 46 to 56 degrees of phase margin,
+and a 3 mV step on VREF overshot by 28% at tt (refloop). The reference units' charge partition
+adds lag near the crossing, so the loop is now made slower on purpose, with PDAC as its
+dominant pole and every inner node above 2 MHz (see the trim DAC notes).
 
 ## Pair gm spread from the bias chain
 

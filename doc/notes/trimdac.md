@@ -1,74 +1,56 @@
 # Trim DAC design notes
 
 Failures met while designing circuits/trimdac.spice and the VREF/R_U reference at the end of
-circuits/bias.spice, with what fixed each one. Hand decks ran under the dac run folder. The
-figures named with a command came from `signoff sim signoff/sense.toml`.
+circuits/bias.spice, with what fixed each one. Figures named with a bench come from
+`signoff sim signoff/sense.toml BENCH --corner CORNER`. Hand decks ran in scratch folders
+outside the repository.
 
 ## One mismatch draw for a whole bit
 
 Each bit was one instance with m=32 down to m=1. The kit draws delvto, factuo, dw and dl once
-per instance, so all 32 units of bit 5 shared one dw error of 0.8%. Mid-scale DNL over the 6
-mismatch samples was 0.10 to 0.47 LSB (sigma 0.13) in `trim --corner tt`. Every unit is now
-its own instance, grouped in a binary tree of subcircuits (trimdac_units2 up to
-trimdac_units32), and the reference has its own tree (bias_units2 up to bias_units16). With
-the larger unit below, the same run gives 0.0004 to 0.026 LSB (sigma 0.009).
+per instance, so all 32 units of bit 5 shared one width error, 0.8% for a 0.5 um unit. The
+mid-scale DNL over six mismatch samples was 0.10 to 0.47 LSB (trim, tt) and 0.10 to 0.51 LSB
+over the three corners in the first whole sign-off run. Every unit is now its own instance,
+grouped in a binary tree of subcircuits (trimdac_units2 up to trimdac_units32), and the 32
+reference units have their own tree in the bias cell.
 
-## Unit too small for 0.4%
+## Unit size against wake-up
 
-A 0.5 um x 20 um unit has about 1.2% current sigma at 24 nA. The unit is now three
-1.5 um x 20 um segments in series. The stack behaves as one 1.5 um x 60 um device (gm/ID 11.9,
-Cgg 0.75 pF at 24 nA, tt), and because each segment draws its own dw, the dw share falls by
-the square root of three. The estimate is 0.31% a unit. The segments also keep every length
-inside the sizing sweep, which ends at 20 um.
+At 24 nA a 0.5 um x 20 um unit has about 1.2% current sigma (0.8% from the 4 nm width draw
+and 0.87% from the threshold), against the 0.4% that a 0.1 LSB mid-scale DNL needs. The
+first fix was a unit of three 1.5 um x 20 um segments in series, about 0.31% a unit. It gave
+a DNL of 0.0004 to 0.026 LSB (trim, tt), but wake-up took 4.5 to 4.7 us at codes 0 and 63
+(hand deck of the wakeup bench, tt). An AC run of one stack showed the drain current lagging
+the gate by 28 degrees at 100 kHz and 80 degrees at 316 kHz. A long channel in weak inversion
+has a transit time of microseconds, which the kit's quasi-static model shows only when the
+channel is split into segments.
 
-## Reference units on the heavy line
+The unit is now one 1 um x 20 um device. The 1 um width brings the width share to 0.4%, and
+the 20 um length keeps the channel as quick as the first design's. The DNL over six samples
+is 0.020 to 0.100 LSB at tt, 0.028 to 0.108 LSB at ss_cold and 0.014 to 0.087 LSB at ff_hot
+(trim), so one sample at ss_cold is 8% over the 0.1 LSB row. A unit of 1 um x 20 um still
+hides part of its transit time in the quasi-static model.
 
-With 1.5 um x 60 um units, 32 reference units would add 24 pF to PDAC. The reference now has
-16 units into an R_U of 30 rhigh units of the R_B geometry, which keeps the unit current and
-the loop gain and leaves about 61 pF on the line (63 DAC units, the half cell and 16
-reference units).
+## Reference loop rang with large mirrors
 
-## Loop OTA offset
+The reference loop OTA first had 0.15 um x 8 um NMOS mirrors, which gave V(ru) minus VREF
+from -5.9 to +5.4 mV over 11 seeds at tt, 1.3% of the unit current. Mirrors of 37 um2 in five
+fingers cut the offset but put 1.4 pF of pair gate on ru and about 2.6 pF on each mirror node.
+With three poles between 0.1 and 0.5 MHz the loop oscillated after a 3 mV step on VREF
+(refloop, tt, 6 mV peak to peak at about 600 kHz). The loop is now laid out by its poles.
+PDAC carries about 14 pF of unit gates and is the dominant pole. R_U is back to 15 units with
+32 reference units, the pair is 4 um x 4 um, and every mirror node stays under 0.2 pF, so the
+inner poles lie above 2 MHz. The step response has no overshoot and settles to 1% in 1.13 us
+(refloop, tt).
 
-The loop OTA's 0.15 um x 8 um NMOS mirrors gave V(ru) minus VREF from -5.9 to +5.4 mV over
-11 seeds at tt, about 4 mV sigma or 1.3% of VREF, which the trim step carries. The OTA now
-runs 0.65 uA a side with 1:1 mirrors whose NMOS devices are 37 um2 and whose PMOS devices are
-38 um2, all in five fingers of one width. The hand estimate is near 1 mV sigma, about
-0.3% of VREF. It has not yet been measured over seeds.
+## PDAC boost stopped past the final value
 
-## Wake-up is set by the units' turn-on
-
-The trim step needs long units, and long units are slow. An AC run of one unit stack at
-24 nA shows the drain current lagging the gate by 28 degrees at 100 kHz and 80 degrees at
-316 kHz, nearly a 0.75 us delay, which caps the VREF/R_U loop's crossing near 0.1 MHz. In the
-wake-up transient the stacks are worse than that. Their inner nodes start at VDD from power
-down, and the unit current appears about 1 us after PDAC reaches its final value and then
-needs about 3 us more. A single 1.5 um x 60 um device would hide this, since the kit's PSP
-model is quasi-static, but a real 60 um channel in weak inversion has a transit time of
-microseconds.
-
-The boost now draws about twice its old current on the same ng gate area, and its sense PMOS
-is wider so that it stops about 10 mV above the final PDAC, where it used to stop past it.
-PDAC reaches within 11 mV of its final value 0.44 us after PD falls at tt. OUT still settles
-within 1% only after 4.7 us at code 63 and 4.5 us at code 0 (hand deck of the wakeup bench,
-tt). The 3 us limit is not met.
-
-Two directions remain. One keeps PDAC at its operating point and opens both steering switches
-in power-down, so that the units' channels are already formed at wake-up. It needs a keeper
-that fits in the power-down budget. The other trades unit sigma for speed with shorter
-units, for example two 2 um x 20 um segments near 0.40%, which would turn on in under half
-the time.
-
-## Operating point at ss_cold with mismatch
-
-`trim --corner ss_cold` gives span 8.17 mV, step 0.259 mV and DNL 0.009 LSB on the nominal
-schematic, and 7.96 and 8.73 mV span, 0.253 and 0.277 mV step and 0.033 and 0.016 LSB DNL in
-two samples that converged. Three of the six samples end with the operating point not found
-after gmin and source stepping, and a fourth gives NaN on every node. This is open. The
-nominal ss_cold run also needs gmin stepping, so the next step is to find the node that
-stalls, likely in the loop OTA or the unit stacks' inner nodes, and to give it a defined
-path in the netlist rather than ease the bench.
-
-At ff_hot (`trim --corner ff_hot`) the six samples give span 8.43 to 9.31 mV, step 0.269 to
-0.297 mV and DNL 0.001 to 0.018 LSB. The step's spread there and at tt comes mostly from the
-bias core, which is being changed separately.
+The boost pulls PDAC down from VDD at about 1.7 V/us and stops when a 2 um long PMOS on PDAC
+carries more than a threshold current taken from ng. With the sense device scaled by W/L from
+the units, it carried 0.58 uA at the settled PDAC against a 0.60 uA threshold (hand deck at
+tt), because a 2 um device carries less per square than a 20 um one. The boost stopped 14 mV
+below the final PDAC, the units carried about 60% too much, and the 0.42 uA loop output
+needed microseconds to pull PDAC back. The sense device is now 3.6 um wide, which
+moves the threshold to about 80% of the final unit current. PDAC still passes its final value
+by about 14 mV at tt, because the latch turns the 24 uA boost off some 40 ns late, and the loop
+pulls it back within about 1.2 us (hand deck of one part of the wakeup bench, tt).
