@@ -117,21 +117,30 @@ Cases of the second reading
      - Covered by
    * - SR-1
      - The wake-up row runs near mid-scale, where the DAC carries almost no net
-       current, so a slow DAC bias line never shows on OUT.
+       current, so a slow DAC bias line never shows on OUT. Units with 0.4% sigma
+       need large gates, and a heavy PDAC line settles slowly.
      - serious
      - The wakeup bench runs three parts side by side at codes 0, 32 and 63 and
-       prints each one's wake-up time against its own final value. The DAC bias line
-       is driven by the reference loop itself.
-     - wakeup bench (wakeup row, every printed value is judged)
+       prints each one's wake-up time against its own final value, and the
+       largest as wake_us. PDAC (about 14 pF of 1 um x 20 um units) is the
+       dominant pole of the reference loop, a latched boost slews it, and the
+       loop's step response is a row of its own.
+     - wakeup bench at every corner (wakeup row), refloop bench (own row
+       reference_loop)
    * - SR-2
      - Nothing in a clocked logic block can end OPEN 150 ns after the strobe.
      - serious
      - The delay is analog. The calibration switches gate OPEN with CMPCLK delayed
-       by an RC and an inverter from kit devices.
-     - calswitch bench (open_delay_ns at every corner) and the calibrate bench
+       by an RC and an inverter from kit devices, between 100 and 300 ns over the
+       corners.
+     - calswitch bench (own row open_delay at every corner) and the calibrate
+       bench, which runs the real switches
    * - SR-3
      - The LSB window ignores mismatch of the bias and mirrors, and the span row has
        no samples.
      - serious
-     - The trim bench runs with mismatch samples in rows of the project's own.
+     - The beta multiplier's core carries 6.8 uA with K = 9 and runs at 3.4 times
+       the pair's inversion level, R_B is 24 units, the PBIAS sink hangs on the
+       core line and the PBIAS diode copies the tail 1:1. The trim bench runs with
+       six mismatch samples at every corner.
      - own rows trim_span_mismatch, trim_lsb and trim_dnl
