@@ -41,15 +41,15 @@ resnet:
 test: setup all
 	$(PYTHON) -m pytest -q tests
 
-# unit tests, then the whole sign-off run; the open items are printed after the verdict
-check: test
+# unit tests, then the whole sign-off run
+check: test signoff
+
+# the open items are printed after the verdict
+signoff: all
 	status=0; signoff run signoff/sense.toml || status=$$?; \
 	echo; echo "Pending (signoff/pending):"; \
 	grep -vE '^[[:space:]]*(#|$$)' signoff/pending || true; \
 	exit $$status
-
-signoff: all
-	signoff run signoff/sense.toml
 
 calibrate: setup all
 	signoff sim signoff/sense.toml calibrate --corner tt

@@ -16,14 +16,16 @@ Xadc out 0 cap_cmim w=36.5u l=36.5u
 .control
 tran 5n 30u
 let ru = v(xbias.ru)
-meas tran before find ru at = 11.9u
+let step_time = 12u
+let just_before = step_time - 0.1u
+meas tran before find ru at = $&just_before
 meas tran after find ru at = 30u
 let step_size = after - before
 let excess = (ru - after) / step_size
-let later = time gt 12u
+let later = time gt step_time
 let overshoot_pct = vecmax(excess * later) * 100
 let outside = abs(ru - after) gt 0.01 * abs(step_size)
-let settle_us = (vecmax(outside * later * time) - 12u) * 1e6
+let settle_us = (vecmax(outside * later * time) - step_time) * 1e6
 print step_size overshoot_pct settle_us
 .endc
 .end

@@ -3,11 +3,6 @@ Wake-up from PD falling to OUT within 1% of its final value, 10 mV in
 .include benches/board.inc
 .param vin=0.01 twake=2u
 
-* With only the default 1 Tohm shunt, the transient stalls at 1e-21 s steps on nodes that
-* the power-down switches and the boost latches leave floating. A 10 Gohm shunt moves V(ru),
-* and so the unit current, by 0.4%, and each part is judged against its own final value.
-.options rshunt=1e10
-
 * PD falls at twake. Three parts run side by side at trim codes 0, 32 and 63, because a
 * code at either end makes the DAC's own settling show on OUT.
 Vpd pd_source 0 pwl(0 {vdd} {twake} {vdd} {twake+2n} 0)

@@ -1,4 +1,5 @@
 * Constant-gm bias with start-up, and the VREF/R_U reference for the trim DAC
+.include circuits/dacunit.spice
 
 .subckt bias VDD VSS PD VREF PBIAS PDAC
 
@@ -99,7 +100,7 @@ XMpb_cut npb2 pdb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * VREF/R_U reference: 32 DAC units into R_U, so each unit carries VREF/R_U/32. R_U is 15
 * units (about 390 kohm), so a unit carries about 24 nA and the trim step at the input is near
 * 0.27 mV. The low R_U keeps the pole at ru well above the loop's crossing.
-Xref rs PDAC VDD bias_units32
+Xref rs PDAC VDD dac_units32
 XSref ru PD rs VDD sg13_lv_pmos w=0.5u l=0.13u
 XRU1 ru ru1 VSS rhigh w=1u l=17.5u
 XRU2 ru1 ru2 VSS rhigh w=1u l=17.5u
@@ -138,9 +139,10 @@ XSnc nnc pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMpc dc dc VDD VDD sg13_lv_pmos w=1u l=5u $ pole near 8 MHz [size loop_pdiode]
 XMpo PDAC dc VDD VDD sg13_lv_pmos w=1u l=5u $ same as loop_pdiode [size loop_source]
 
-* PDAC slew boost. A 2 um PMOS settles far faster than ru, so it senses PDAC itself and stops
-* the boost once the line is within about 10 mV of its final value.
-XMds zz1 PDAC VDD VDD sg13_lv_pmos w=3.6u l=2u $ 0.74 uA at the settled PDAC, so the boost stops near 80% of the final unit current and its delay carries it close to final [size dboost_sense]
+* PDAC slew boost. A 2 um PMOS settles far faster than ru, so it senses PDAC itself. The
+* latch turns the boost off some 40 ns after the threshold, and PDAC passes its final value by
+* about 14 mV at tt before the loop pulls it back.
+XMds zz1 PDAC VDD VDD sg13_lv_pmos w=3.6u l=2u $ 0.74 uA at the settled PDAC, so the threshold sits near 80% of the final unit current [size dboost_sense]
 XMds_cut zz PD zz1 VDD sg13_lv_pmos w=0.3u l=0.13u
 XMdt zz ng nzt VSS sg13_lv_nmos w=0.15u l=4u $ 0.6 uA threshold [size dboost_ref]
 XMdt_cut nzt den VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -150,7 +152,7 @@ XMd_invp den zz VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMd_cz VSS zz VSS VSS sg13_lv_nmos w=1u l=1u
 XMd_cd VDD den VDD VDD sg13_lv_pmos w=1u l=1u
 XMbs PDAC den nb VSS sg13_lv_nmos w=1u l=0.13u
-XMbi nb ng nb2 VSS sg13_lv_nmos w=2u l=1u $ about twice the old 12 uA on the same gate area, so ng is no heavier [size dboost_sink]
+XMbi nb ng nb2 VSS sg13_lv_nmos w=2u l=1u $ about 24 uA at tt, l = 1 um keeps the gate load on ng small [size dboost_sink]
 XMbc nb2 pdb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * power-down pull-ups
@@ -168,34 +170,3 @@ Xwire_ng ng VSS cparasitic c=3f
 Xwire_vcn vcn VSS cparasitic c=3f
 Xwire_ru ru VSS cparasitic c=3f
 .ends bias
-
-* One reference unit, the DAC unit's device, each its own instance for its own mismatch
-.subckt bias_unit DRAIN GATE SOURCE WELL
-XM DRAIN GATE SOURCE WELL sg13_lv_pmos w=1u l=20u $ same as the DAC unit [size ref_unit]
-.ends bias_unit
-
-* binary groups of reference units
-.subckt bias_units2 DRAIN GATE VDD
-Xa DRAIN GATE VDD VDD bias_unit
-Xb DRAIN GATE VDD VDD bias_unit
-.ends bias_units2
-
-.subckt bias_units4 DRAIN GATE VDD
-Xa DRAIN GATE VDD bias_units2
-Xb DRAIN GATE VDD bias_units2
-.ends bias_units4
-
-.subckt bias_units8 DRAIN GATE VDD
-Xa DRAIN GATE VDD bias_units4
-Xb DRAIN GATE VDD bias_units4
-.ends bias_units8
-
-.subckt bias_units16 DRAIN GATE VDD
-Xa DRAIN GATE VDD bias_units8
-Xb DRAIN GATE VDD bias_units8
-.ends bias_units16
-
-.subckt bias_units32 DRAIN GATE VDD
-Xa DRAIN GATE VDD bias_units16
-Xb DRAIN GATE VDD bias_units16
-.ends bias_units32

@@ -11,8 +11,8 @@ Each bit was one instance with m=32 down to m=1. The kit draws delvto, factuo, d
 per instance, so all 32 units of bit 5 shared one width error, 0.8% for a 0.5 um unit. The
 mid-scale DNL over six mismatch samples was 0.10 to 0.47 LSB (trim, tt) and 0.10 to 0.51 LSB
 over the three corners in the first whole sign-off run. Every unit is now its own instance,
-grouped in a binary tree of subcircuits (trimdac_units2 up to trimdac_units32), and the 32
-reference units have their own tree in the bias cell.
+grouped in a binary tree of subcircuits (dac_units2 up to dac_units32) in one file that the
+DAC and the bias both include, so the 32 reference units are the same device as the DAC's.
 
 ## Unit size against wake-up
 
@@ -54,3 +54,12 @@ needed microseconds to pull PDAC back. The sense device is now 3.6 um wide, whic
 moves the threshold to about 80% of the final unit current. PDAC still passes its final value
 by about 14 mV at tt, because the latch turns the 24 uA boost off some 40 ns late, and the loop
 pulls it back within about 1.2 us (hand deck of one part of the wakeup bench, tt).
+
+## Wake-up transient stalled
+
+After the units became separate instances, the wakeup bench stalled at steps of 1e-21 s and
+the startup bench ran for minutes. In power-down PDAC sits at VDD, both units of the half cell
+are off, and the node between them is held only by the 1 Tohm shunt of every run. A
+thick-oxide NMOS now holds that node at VSS in power-down (16 pA off leakage at ff_hot, hand
+deck), and the wakeup bench at tt runs in under three minutes with the default shunt,
+giving 1.23 us.
