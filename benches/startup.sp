@@ -26,21 +26,18 @@ Xota_tail ota_drain pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=2
 Xota_source ota_drain pbias vdd vdd sg13_lv_pmos w=48u l=2u ng=8
 Xota_vcn ota_drain pbias vdd vdd sg13_lv_pmos w=2u l=2u
 
-* trim DAC on PDAC, 63 units and the half cell's two units, drains near the OTA load
+* Trim DAC gate load on PDAC, 63 units and the half cell, drains near the OTA load. The units
+* are lumped here: with 63 separate instances and the start-up device left open, the dead
+* bias leaves the transient stalled instead of failing the row.
 Vdac_drain dac_drain 0 0.45
-Xdac_bit5 dac_drain pdac vdd dac_units32
-Xdac_bit4 dac_drain pdac vdd dac_units16
-Xdac_bit3 dac_drain pdac vdd dac_units8
-Xdac_bit2 dac_drain pdac vdd dac_units4
-Xdac_bit1 dac_drain pdac vdd dac_units2
-Xdac_bit0 dac_drain pdac vdd vdd dac_unit
-Xdac_half dac_drain pdac vdd dac_units2
+Xdac_units dac_drain pdac vdd vdd sg13_lv_pmos w=1u l=20u m=63
+Xdac_half dac_drain pdac vdd vdd sg13_lv_pmos w=1u l=40u
 
 * monitors: a 2u/2u copy at PBIAS and one DAC unit at PDAC
 Vib_drain ib_drain 0 0.6
 Xib ib_drain pbias vdd vdd sg13_lv_pmos w=2u l=2u
 Viu_drain iu_drain 0 0.45
-Xiu iu_drain pdac vdd vdd dac_unit
+Xiu iu_drain pdac vdd vdd sg13_lv_pmos w=1u l=20u
 
 * wiring estimate
 Xwire_pbias pbias 0 cparasitic c=30f
