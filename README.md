@@ -41,18 +41,19 @@ device lines from the tables in sizing/tables (see the document Sizing by invers
 
 ## Results
 
-Every figure below comes from one whole sign-off run (`signoff run signoff/sense.toml` on
-2026-12-25, 10.4 minutes on 8 cores) on the schematic, that is kit devices with estimated wire
-loads and nothing extracted, because nothing is drawn yet. Rows with samples give the worst
-of their mismatch samples at the corners listed.
+Every figure below comes from the whole sign-off run that `.ci/run` made on a clean clone of
+commit 7a9f881 (`signoff run signoff/sense.toml`, 13.6 minutes for all of CI on 8 cores). It
+is on the schematic, that is kit devices with estimated wire loads and nothing extracted,
+because nothing is drawn yet. Rows with samples give the worst of their mismatch samples at
+the corners listed.
 
 | Row | Limit | Worst | Where | Range | Met |
 |---|---|---|---|---|---|
-| Calibrated input offset, whole circuit with the SAR logic | at most 250 uV | 132.5 uV | ss_cold sample 2 | 2.0 to 132.5 uV, 6 samples at 3 corners | yes |
+| Calibrated input offset, whole circuit with the SAR logic | at most 250 uV | 171.1 uV | tt | 11.3 to 171.1 uV, 6 samples at 3 corners | yes |
 | DONE after the start of a 1 us supply ramp | at most 20 us | 15.50 us | ss_cold | 14.50 to 15.50 us | yes |
 | OUT error at 10 mV after calibration, tt | at most 8 mV | 1.51 mV | tt | | yes |
-| OUT error at 10 mV after calibration, every corner | at most 8 mV | 3.12 mV | ff_hot | 1.51 to 3.12 mV | yes |
-| Gain | 19.7 to 20.3 | 19.862 | ff_hot sample 9 | 19.862 to 19.963, 10 samples at 3 corners | yes |
+| OUT error at 10 mV after calibration, every corner | at most 8 mV | 3.11 mV | ff_hot | 1.51 to 3.11 mV | yes |
+| Gain | 19.7 to 20.3 | 19.86 | ff_hot | 19.86 to 19.97, 10 samples at 3 corners | yes |
 | Wake-up to 1% of final, codes 0, 32 and 63 | at most 3 us | 1.63 us | ss_cold | 1.22 to 1.63 us | yes |
 | Loop phase margin, 2 pF on OUT | at least 55 deg | 61.6 deg | ff_hot | 61.6 to 68.6 deg | yes |
 | Input pair headroom, gates at ground | at least 0 mV | 58.3 mV | ff_hot | 58.3 to 263.7 mV | yes |
@@ -60,15 +61,15 @@ of their mismatch samples at the corners listed.
 | Bias settling after a 1 us or 100 us ramp | at most 3 us | 0.76 us | ss_cold, 1 us ramp | 0 to 0.76 us | yes |
 | Active supply current | at most 360 uA | 133.2 uA | tt | | yes |
 | Power-down current, VDD and VREF, logic included | at most 2 uA | 1.19 uA | ff_hot | | yes |
-| Pre-trim offset at mid-scale (reported) | none | 1.92 mV | | 0.03 to 1.92 mV, 10 samples at 3 corners | reported |
+| Pre-trim offset at mid-scale (reported) | none | 1.95 mV | tt | 0.01 to 1.95 mV, 10 samples at 3 corners | reported |
 | Input-referred noise, 100 Hz to 1 MHz (stretch) | at most 30 uV | 39.1 uV | tt | | no |
 | PSRR at 100 kHz (stretch) | at least 40 dB | 46.8 dB | ss_cold | 46.8 to 54.6 dB | yes |
-| Trim span with mismatch (own row) | at least 8 mV | 8.33 mV | ss_cold sample 1 | 8.33 to 8.63 mV, 6 samples at 3 corners | yes |
-| Trim step with mismatch (own row) | 0.26 to 0.28 mV | 0.2646 mV | ss_cold sample 1 | 0.2646 to 0.2753 mV | yes |
-| Mid-scale DNL with mismatch (own row) | at most 0.1 LSB | 0.108 LSB | ss_cold sample 3 | 0.014 to 0.108 LSB | no |
+| Trim span with mismatch (own row) | at least 8 mV | 8.32 mV | ss_cold | 8.32 to 8.62 mV, 6 samples at 3 corners | yes |
+| Trim step with mismatch (own row) | 0.26 to 0.28 mV | 0.2644 mV | ss_cold | 0.2644 to 0.2749 mV | yes |
+| Mid-scale DNL with mismatch (own row) | at most 0.1 LSB | 0.104 LSB | ss_cold | 0.013 to 0.104 LSB | no |
 | Reference loop overshoot after a 3 mV VREF step (own row) | at most 15% | 0.02% | ss_cold | | yes |
 | Comparator decision time (own row) | at most 100 ns | 7.3 ns | ss_cold | 5.0 to 7.3 ns | yes |
-| Comparator offset with mismatch (own row) | within 4.5 mV | -1.66 mV | tt sample 1 | -1.66 to 1.32 mV | yes |
+| Comparator offset with mismatch (own row) | within 4.5 mV | -1.66 mV | tt | -1.66 to 1.32 mV | yes |
 | Comparator static current (own row) | at most 0.5 uA | 0.16 uA | ff_hot | | yes |
 | OPEN delay after the strobe (own row) | 100 to 300 ns | 121 ns | ff_hot | 121 to 248 ns | yes |
 | S_P on resistance (own row) | at most 10 ohm | 7.6 ohm | ss_cold | 6.3 to 7.6 ohm | yes |
