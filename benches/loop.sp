@@ -1,5 +1,11 @@
 Loop phase margin with the unit-level network and 2 pF on OUT
-.include circuits/sense_afe.spice
+* The blocks around the core come from their own files, so that the drawn core's own
+* configuration can run this deck with only the core supplied.
+.include circuits/bias.spice
+.include circuits/por.spice
+.include circuits/comparator.spice
+.include circuits/calswitch.spice
+.include circuits/resnet.spice
 .include benches/board.inc
 
 * The top is wired out here so that a probe can sit between S_FB and the OTA's INN.
