@@ -20,7 +20,7 @@ sar: $(SAR)/sar_cosim.so $(SAR)/sar_cal_gates.spice
 $(SAR)/sar_cosim.so: rtl/sar_cal.sv rtl/sar_cosim.sv $(wildcard rtl/sim/*.sv) rtl/build_sar.sh
 	sh rtl/build_sar.sh cosim
 
-$(SAR)/sar_cal_gates.spice: rtl/sar_cal.sv rtl/synth.tcl rtl/gates_to_spice.py rtl/build_sar.sh
+$(SAR)/sar_cal_gates.spice: rtl/sar_cal.sv rtl/synth.tcl rtl/gates_to_spice.py rtl/build_sar.sh | .venv/bin/python
 	PYTHON=$(PYTHON) sh rtl/build_sar.sh gates
 
 # sizing by inversion level

@@ -2,6 +2,7 @@ Loop phase margin with the unit-level network and 2 pF on OUT
 * The blocks around the core come from their own files, so that the drawn core's own
 * configuration can run this deck with only the core supplied.
 .include circuits/bias.spice
+.include circuits/refloop.spice
 .include circuits/por.spice
 .include circuits/comparator.spice
 .include circuits/calswitch.spice
@@ -11,7 +12,8 @@ Loop phase margin with the unit-level network and 2 pF on OUT
 * The top is wired out here so that a probe can sit between S_FB and the OTA's INN.
 Xhi hi vdd 0 sg13g2_tiehi
 Xlo lo vdd 0 sg13g2_tielo
-Xbias vdd 0 lo vref pbias pdac bias
+Xbias vdd 0 lo pbias ng vcn pdb bias
+Xrefloop vdd 0 lo pdb vref ng vcn pdac refloop
 Xpor vdd 0 rstn por
 Xcore vdd 0 lo pbias pdac inp inn_ota out hi lo lo lo lo lo lo core
 Xcomparator vdd 0 lo out vref cmp comparator

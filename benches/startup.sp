@@ -16,7 +16,8 @@ Xpd pd pd_source vdd 0 sg13g2_buf_1
 Vreference vref_source 0 0.3
 Rreference vref_source vref 10
 
-Xbias vdd_bias 0 pd vref pbias pdac bias
+Xbias vdd_bias 0 pd pbias ng vcn pdb bias
+Xrefloop vdd_bias 0 pd pdb vref ng vcn pdac refloop
 Xpor vdd 0 rstn por
 Xrstn_load rstn_load rstn vdd 0 sg13g2_inv_1
 

@@ -1,7 +1,8 @@
 * Current-sense front end, analog top
 
 .subckt sense_afe VDD VSS VREF SENSEP SENSEN PD OUT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF CAL OPEN CMPCLK CMP RSTN
-Xbias VDD VSS PD VREF pbias pdac bias
+Xbias VDD VSS PD pbias ng vcn pdb bias
+Xrefloop VDD VSS PD pdb VREF ng vcn pdac refloop
 Xpor VDD VSS RSTN por
 Xcore VDD VSS PD pbias pdac inp inn OUT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF core
 Xcomparator VDD VSS CMPCLK OUT VREF CMP comparator

@@ -15,7 +15,7 @@ and the amplifier runs in short bursts between power-down intervals.
                S_G           +-------/\/\/-------------+
                                       R2 (CF across R2)
 
- bias (constant gm, VREF/R_U for the DAC) -> OTA, trim DAC -> OTA first stage
+ bias (constant gm) -> OTA, refloop (VREF/R_U on PDAC) -> trim DAC -> OTA first stage
  comparator (OUT against VREF) -> CMP -> sar_cal -> TRIM[5:0] HALF CAL OPEN CMPCLK DONE
  por -> RSTN
 ```
@@ -24,7 +24,8 @@ and the amplifier runs in short bursts between power-down intervals.
 
 | Block | File | What it is |
 |---|---|---|
-| Bias | circuits/bias.spice | Beta multiplier with start-up, PMOS core like the input pair, and a regulated VREF/R_U branch for the DAC |
+| Bias | circuits/bias.spice | Beta multiplier with start-up, PMOS core like the input pair |
+| DAC reference | circuits/refloop.spice | VREF held across R_U by a small OTA that drives PDAC, the DAC units' gate line, with its slew boost |
 | Power-on reset | circuits/por.spice | Clears the logic, no static current |
 | OTA | circuits/ota.spice | Two-stage Miller OTA, PMOS pair into a folded-cascode first stage, PMOS output driver |
 | Trim DAC | circuits/trimdac.spice | 6 binary-weighted bits of PMOS units steered between the folding nodes, plus a half-LSB cell |

@@ -1,7 +1,7 @@
 # Trim DAC design notes
 
-Failures met while designing circuits/trimdac.spice and the VREF/R_U reference at the end of
-circuits/bias.spice, with what fixed each one. Figures named with a bench come from
+Failures met while designing circuits/trimdac.spice and its VREF/R_U reference
+(circuits/refloop.spice, once the end of circuits/bias.spice), with what fixed each one. Figures named with a bench come from
 `signoff sim signoff/sense.toml BENCH --corner CORNER`. Hand decks ran in scratch folders
 outside the repository.
 
