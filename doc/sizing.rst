@@ -19,7 +19,7 @@ Extracting n and K_p
 --------------------
 
 ``sizing/sweep.py`` runs ngspice DC sweeps of sg13_lv_nmos and sg13_lv_pmos
-with W = 1 um (one finger) and twelve lengths from 0.13 to 10 um. Source and
+with W = 1 um (one finger) and thirteen lengths from 0.13 to 20 um. Source and
 bulk sit at the rail, the drain sits at VDD/2 from its rail, and the gate
 drive is swept from -0.3 V to VDD in 5 mV steps. ID, gm, gds and the gate
 capacitance are read from the PSP operating point of each device
@@ -65,10 +65,21 @@ effective dimensions.
 
 The extraction refuses a sweep it cannot trust and raises ``SweepError`` (a
 ValueError). This happens for a missing or empty file, fewer than 20 points,
-NaN, ID that does not rise strictly along the sweep (shuffled rows), currents
-beyond 10 mA per um of width (uA read as A), gm/ID above 1/U_T, n above 3, a
-plateau that spans less than a decade of ID, and a sweep that never reaches
-strong inversion.
+NaN, Vgs or ID that does not rise strictly along the sweep (shuffled rows),
+currents beyond 10 mA per um of width (uA read as A), gm/ID above 1/U_T, n
+above 3, a plateau that spans less than a decade of ID, and a sweep that never
+reaches strong inversion.
+
+Two more checks tie each row and each file to what was simulated. In every
+row but the first and last, gm must agree with the central difference
+dID/dVgs within 5%. If the gm column slips by one 5 mV row against ID, gm is
+off by 10 to 17% in weak inversion and the sweep is refused, while the
+committed sweeps agree within 1.8%. Without this check, such a slip in the
+ss_cold NMOS sweep at L = 1 um gave n = 1.448 and K_p = 615 uA/V^2 instead of
+1.216 and 512 uA/V^2. The first line of each sweep file is the header that
+``sizing/sweep.py`` writes, and the device, model section, temperature, VDD
+and W read back from it must equal those of the corner asked for. A file
+without that header, or one swept at another corner, is refused.
 
 The extracted values at tt are listed below. Short devices have a higher n
 and, for NMOS, a lower K_p.
@@ -87,7 +98,8 @@ Tables
 ------
 
 ``sizing/tables.py`` writes two files under ``sizing/data``. ``ekv.csv`` holds
-n, K_p and the gm/ID peak for every corner, type and length.
+n, K_p, the gm/ID peak and the span of I_F that the sweep reached (``if_min``
+at its first row, ``if_max`` at Vgs = VDD) for every corner, type and length.
 ``lookup.csv`` holds the figures of merit on a 1-2-5 grid of I_F from 0.01 to
 100, interpolated in log I_F along each sweep.
 
@@ -123,8 +135,12 @@ row's device. Several lines can share one row, as the two halves of a pair do.
 ``python -m sizing.apply`` computes W from n and K_p at tt and writes it into
 the w= of every marked line. The rules are:
 
-- L must lie between 0.13 and 10 um. Between swept lengths, n and log K_p are
+- L must lie between 0.13 and 20 um. Between swept lengths, n and log K_p are
   interpolated linearly in log L.
+- I_F must lie inside the span that the tt sweep reached at that L. Between
+  swept lengths the narrower span of the two neighbours holds. At 0.13 um the
+  sweeps end at I_F 90.9 (NMOS) and 63.4 (PMOS), because the current at full
+  gate drive stays below 100 I_spec there.
 - The l= on the line must equal the row's l_um, and ng times m on the line must
   equal the row's fingers.
 - Each finger is rounded to the 10 nm grid and must be at least 0.15 um wide.
@@ -137,8 +153,15 @@ needs W = 10 uA x 1 um / (2 x 1.226 x 144 uA/V^2 x (25.86 mV)^2 x 0.5) =
 84.7 um. With ng=4 each finger is 21.17 um, so the line gets w=84.68u.
 ``lookup.csv`` gives this device gm/ID = 23.4 /V and gm/gds = 409.
 
-A row without a marker, a marker without a row and a table without a
-netlist are errors, and then nothing is written. ``--check`` writes nothing,
+The calibration switches and the logic that drives them (``calswitch.csv``)
+work at full gate drive, where W is really set by on-resistance. Their rows
+take I_F 90 for NMOS and 60 for PMOS at 0.13 um, just inside the sweeps, and
+id_a is the drain current at that I_F for the width that the on-resistance
+needs. For example, S_P carries 34.85 mA over its 20 fingers at I_F 90, which
+gives w=100u.
+
+A row without a marker, a marker without a row, a row with I_F outside the
+sweep and a table without a netlist are errors, and then nothing is written. ``--check`` writes nothing,
 lists the lines that would change and exits with 1 if there are any. Rerunning
 apply on its own output changes nothing.
 
@@ -154,9 +177,18 @@ CPU time for all three corners. The commands run from the repository root.
    .venv/bin/python -m sizing.tables     # sizing/data/ekv.csv, lookup.csv
    .venv/bin/python -m sizing.charts     # doc/sizing_nmos.png, doc/sizing_pmos.png
    .venv/bin/python -m sizing.apply --check
-   .venv/bin/python -m pytest tests/test_ekv.py tests/test_apply.py
+   .venv/bin/python -m pytest tests/test_ekv.py tests/test_tables.py tests/test_apply.py
 
 ``tests/test_ekv.py`` checks the extraction against a synthetic EKV curve with
-known n and K_p, and checks that the committed tables match the committed
-sweeps. ``tests/test_apply.py`` sizes a small netlist in ``tests/cases/sizing``
-against hand-computed widths and runs ``--check`` on the committed circuits.
+known n and K_p, refuses that curve with gm shifted by one row either way, and
+refuses a file whose header names another corner, type, VDD or width. It also
+checks that the sweep corners are those of the sign-off configuration and that
+the committed tables match the committed sweeps. ``tests/test_tables.py``
+builds a sweep file of two synthetic devices with a constant Early voltage and
+gate capacitance, so that gm/ID, gm/gds, fT and the Vgs at each I_F have closed
+forms, and compares every lookup cell with them. The tolerances (0.5% on gm/ID
+and gm/gds, 1% on fT, 0.5 mV on Vgs) catch a factor of 2 or pi, and I_F
+computed without n. ``tests/test_apply.py`` sizes a small netlist in
+``tests/cases/sizing`` against hand-computed widths, refuses rows with I_F
+beyond either end of the sweep, and runs ``--check`` on the committed
+circuits.

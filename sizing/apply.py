@@ -62,8 +62,18 @@ def format_um(value_um):
 
 # EKV parameters
 
+@dataclass(frozen=True)
+class Parameters:
+    l_um: float
+    n: float
+    kp: float
+    temp_c: float
+    if_min: float
+    if_max: float
+
+
 def read_parameters(path, corner=CORNER):
-    """{type: [(l_um, n, kp, temp_c), ...]} sorted by L, for one corner."""
+    """{type: [Parameters, ...]} sorted by L, for one corner."""
     try:
         lines = [line for line in Path(path).read_text().splitlines()
                  if line.strip() and not line.startswith("#")]
@@ -74,38 +84,61 @@ def read_parameters(path, corner=CORNER):
         if row.get("corner") != corner:
             continue
         try:
-            entry = (float(row["l_um"]), float(row["n"]), float(row["kp_a_v2"]), float(row["temp_c"]))
+            entry = Parameters(*(float(row[name]) for name in
+                                 ("l_um", "n", "kp_a_v2", "temp_c", "if_min", "if_max")))
         except (KeyError, TypeError, ValueError):
             raise SizingError(f"{path}: unreadable row {row}") from None
+        if not (math.isfinite(entry.if_max) and 0 < entry.if_min < entry.if_max):
+            raise SizingError(f"{path}: I_F range {entry.if_min:g} to {entry.if_max:g} in row {row}")
         table.setdefault(row["type"], []).append(entry)
     if not table:
         raise SizingError(f"{path} has no rows for corner {corner}")
-    return {mos_type: sorted(entries) for mos_type, entries in table.items()}
+    return {mos_type: sorted(entries, key=lambda entry: entry.l_um) for mos_type, entries in table.items()}
+
+
+def neighbours(parameters, mos_type, l_um):
+    """The swept lengths on either side of L, one entry twice where L was swept."""
+    entries = parameters.get(mos_type)
+    if not entries:
+        raise SizingError(f"no EKV parameters for {mos_type}")
+    lengths = [entry.l_um for entry in entries]
+    if not lengths[0] - 1e-9 <= l_um <= lengths[-1] + 1e-9:
+        raise SizingError(f"L = {l_um:g} um is outside the swept {lengths[0]:g} to {lengths[-1]:g} um")
+    upper = next(i for i, length in enumerate(lengths) if length >= l_um - 1e-9)
+    if math.isclose(lengths[upper], l_um, rel_tol=1e-9):
+        return entries[upper], entries[upper]
+    return entries[upper - 1], entries[upper]
 
 
 def interpolate(parameters, mos_type, l_um):
     """n, Kp and UT at length L, linear in log L for n and log Kp."""
-    entries = parameters.get(mos_type)
-    if not entries:
-        raise SizingError(f"no EKV parameters for {mos_type}")
-    lengths = [entry[0] for entry in entries]
-    if not lengths[0] - 1e-9 <= l_um <= lengths[-1] + 1e-9:
-        raise SizingError(f"L = {l_um:g} um is outside the swept {lengths[0]:g} to {lengths[-1]:g} um")
-    upper = next(i for i, length in enumerate(lengths) if length >= l_um - 1e-9)
-    lower = max(upper - 1, 0)
-    (l_low, n_low, kp_low, temp_c), (l_high, n_high, kp_high, _) = entries[lower], entries[upper]
-    if upper == lower or math.isclose(l_high, l_um, rel_tol=1e-9):
-        return n_high, kp_high, ekv.thermal_voltage(temp_c)
-    weight = math.log(l_um / l_low) / math.log(l_high / l_low)
-    n = n_low + weight * (n_high - n_low)
-    kp = math.exp(math.log(kp_low) + weight * (math.log(kp_high) - math.log(kp_low)))
-    return n, kp, ekv.thermal_voltage(temp_c)
+    low, high = neighbours(parameters, mos_type, l_um)
+    if low is high:
+        return high.n, high.kp, ekv.thermal_voltage(high.temp_c)
+    weight = math.log(l_um / low.l_um) / math.log(high.l_um / low.l_um)
+    n = low.n + weight * (high.n - low.n)
+    kp = math.exp(math.log(low.kp) + weight * (math.log(high.kp) - math.log(low.kp)))
+    return n, kp, ekv.thermal_voltage(high.temp_c)
+
+
+def inversion_range(parameters, mos_type, l_um):
+    """The I_F span that the sweep reached at L, the narrower of the two neighbours between lengths."""
+    low, high = neighbours(parameters, mos_type, l_um)
+    return max(low.if_min, high.if_min), min(low.if_max, high.if_max)
 
 
 def total_width_um(row, parameters):
     """W = ID L / (2 n Kp UT^2 I_F), over all fingers."""
     n, kp, ut = interpolate(parameters, row.mos_type, row.l_um)
     return row.id_a * row.l_um / (2 * n * kp * ut**2 * row.inversion)
+
+
+def check_inversion(row, parameters):
+    lowest, highest = inversion_range(parameters, row.mos_type, row.l_um)
+    if not lowest <= row.inversion <= highest:
+        raise SizingError(f"I_F = {row.inversion:g} at L = {row.l_um:g} um is outside "
+                          f"the {row.mos_type} sweep at {CORNER}, which reaches I_F {lowest:.3g} "
+                          f"to {highest:.3g} there")
 
 
 # sizing tables
@@ -232,6 +265,14 @@ def plan(tables_dir, circuits_dir, parameters):
             errors.append(f"{tables[block]}: no circuit {Path(circuits_dir) / (block + '.spice')}")
             continue
 
+        refused = set()
+        for row in rows.values():
+            try:
+                check_inversion(row, parameters)
+            except SizingError as error:
+                errors.append(f"{tables[block]}: row {row.device}: {error}")
+                refused.add(row.device)
+
         path = circuits[block]
         lines, marked = marked_lines(path)
         used = set()
@@ -242,6 +283,8 @@ def plan(tables_dir, circuits_dir, parameters):
                               f"has no row in {Path(tables_dir) / (block + '.csv')}")
                 continue
             used.add(row.device)
+            if row.device in refused:
+                continue
             try:
                 result = resized_line(device_line, row, parameters, path)
             except SizingError as error:

@@ -24,7 +24,7 @@ PANELS = (
 
 
 def chart(mos_type, path):
-    sweeps = ekv.read_sweep(sweep.data_path(CORNER, mos_type))
+    sweeps = ekv.read_sweep(sweep.data_path(CORNER, mos_type), sweep.header(CORNER, mos_type))
     fits = tables.fits_for(CORNER, mos_type)
     corner = sweep.CORNERS[CORNER]
 

@@ -2,6 +2,7 @@
 
 import csv
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -29,6 +30,16 @@ FIT_WINDOW = (0.3, 0.9)
 MIN_FIT_POINTS = 5
 MAX_FIT_SPREAD = 0.35
 
+# gm must equal dID/dVgs row by row. At 5 mV steps a one-row shift between
+# the gm and ID columns moves gm by 10 to 17% in weak inversion, while the
+# central difference itself is good to 0.6% there and the committed sweeps
+# agree within 1.8%.
+GM_SLOPE_TOLERANCE = 0.05
+
+HEADER = re.compile(
+    r"# written by sizing/sweep\.py: (?P<model>sg13_lv_[a-z]+), (?P<section>\w+), "
+    r"(?P<temp_c>[-+0-9.e]+) C, VDD (?P<vdd>[0-9.e+-]+) V, W (?P<w_um>[0-9.e+-]+) um, ng 1, ")
+
 
 class SweepError(ValueError):
     """A sweep that cannot give a trustworthy n and Kp."""
@@ -44,6 +55,25 @@ class Fit:
     w_um: float
     l_um: float
     spread: float
+    if_min: float
+    if_max: float
+
+
+@dataclass(frozen=True)
+class SweepHeader:
+    model: str
+    section: str
+    temp_c: float
+    vdd: float
+    w_um: float
+
+    def line(self):
+        return (f"# written by sizing/sweep.py: {self.model}, {self.section}, {self.temp_c:g} C, "
+                f"VDD {self.vdd:g} V, W {self.w_um:g} um, ng 1, |Vds| {self.vdd / 2:g} V, "
+                "vgs_v is Vsg for pmos")
+
+    def describe(self):
+        return f"{self.model} {self.section} at {self.temp_c:g} C, VDD {self.vdd:g} V, W {self.w_um:g} um"
 
 
 def thermal_voltage(temp_c):
@@ -70,11 +100,11 @@ def specific_current(n, kp, w_um, l_um, ut):
     return 2 * n * kp * (w_um / l_um) * ut**2
 
 
-def extract(id_a, gm_s, w_um, l_um, temp_c):
-    """n and Kp of one device from ID and gm in sweep order (Vgs rising)."""
+def extract(vgs_v, id_a, gm_s, w_um, l_um, temp_c):
+    """n and Kp of one device from Vgs, ID and gm in sweep order (Vgs rising)."""
     if not l_um > 0:
         raise SweepError(f"L = {l_um} um is not a device")
-    id_a, gm_s = _checked_sweep(id_a, gm_s, w_um, temp_c)
+    vgs_v, id_a, gm_s = _checked_sweep(vgs_v, id_a, gm_s, w_um, temp_c)
     ut = thermal_voltage(temp_c)
     gm_id = gm_s / id_a
 
@@ -104,27 +134,33 @@ def extract(id_a, gm_s, w_um, l_um, temp_c):
 
     kp = ispec / (2 * n * (w_um / l_um) * ut**2)
     return Fit(n=n, kp=kp, ispec=ispec, gm_id_max=gm_id_max, ut=ut,
-               w_um=w_um, l_um=l_um, spread=spread)
+               w_um=w_um, l_um=l_um, spread=spread,
+               if_min=float(id_a[0] / ispec), if_max=float(id_a[-1] / ispec))
 
 
-def _checked_sweep(id_a, gm_s, w_um, temp_c):
+def _checked_sweep(vgs_v, id_a, gm_s, w_um, temp_c):
     try:
+        vgs_v = np.asarray(vgs_v, dtype=float)
         id_a = np.asarray(id_a, dtype=float)
         gm_s = np.asarray(gm_s, dtype=float)
     except (TypeError, ValueError) as error:
         raise SweepError(f"sweep is not numeric: {error}") from None
     if not (w_um > 0 and temp_c > -ZERO_CELSIUS):
         raise SweepError(f"W = {w_um} um at {temp_c} C is not a device")
-    if id_a.ndim != 1 or id_a.shape != gm_s.shape:
-        raise SweepError(f"ID and gm must be 1-D and of one length, got {id_a.shape} and {gm_s.shape}")
+    if id_a.ndim != 1 or not id_a.shape == gm_s.shape == vgs_v.shape:
+        raise SweepError("Vgs, ID and gm must be 1-D and of one length, "
+                         f"got {vgs_v.shape}, {id_a.shape} and {gm_s.shape}")
     if len(id_a) < MIN_POINTS:
         raise SweepError(f"sweep has {len(id_a)} points, at least {MIN_POINTS} are needed")
-    if not (np.all(np.isfinite(id_a)) and np.all(np.isfinite(gm_s))):
+    if not all(np.all(np.isfinite(column)) for column in (vgs_v, id_a, gm_s)):
         raise SweepError("sweep contains NaN or infinite values")
     if np.any(id_a <= 0) or np.any(gm_s <= 0):
         raise SweepError("ID and gm must be positive magnitudes")
+    if np.any(np.diff(vgs_v) <= 0):
+        raise SweepError("Vgs does not rise strictly along the sweep (shuffled or repeated rows)")
     if np.any(np.diff(id_a) <= 0):
         raise SweepError("ID does not rise strictly along the sweep (shuffled or non-monotonic rows)")
+    _check_gm_against_slope(vgs_v, id_a, gm_s)
 
     density = id_a[-1] / (w_um * 1e-6)
     if density > MAX_CURRENT_DENSITY:
@@ -135,7 +171,19 @@ def _checked_sweep(id_a, gm_s, w_um, temp_c):
     if worst > limit:
         raise SweepError(f"gm/ID reaches {worst:.4g} 1/V, above the thermodynamic limit "
                          f"1/UT = {limit:.4g} 1/V at {temp_c:g} C (gm and ID in different units?)")
-    return id_a, gm_s
+    return vgs_v, id_a, gm_s
+
+
+def _check_gm_against_slope(vgs_v, id_a, gm_s):
+    # the first and last rows have only a one-sided difference, which is 9%
+    # off in weak inversion, so they are left out
+    slope = np.gradient(id_a, vgs_v)[1:-1]
+    error = gm_s[1:-1] / slope - 1
+    worst = int(np.argmax(np.abs(error)))
+    if abs(error[worst]) > GM_SLOPE_TOLERANCE:
+        raise SweepError(f"gm differs from dID/dVgs by {100 * error[worst]:+.1f}% at Vgs = "
+                         f"{vgs_v[worst + 1]:.3f} V, beyond {100 * GM_SLOPE_TOLERANCE:.0f}% "
+                         "(gm and ID rows misaligned?)")
 
 
 def _check_plateau(id_a, gm_id, gm_id_max):
@@ -146,13 +194,39 @@ def _check_plateau(id_a, gm_id, gm_id_max):
                          f"{decades:.2f} decades of ID only, so the sweep misses weak inversion")
 
 
-def read_sweep(path):
+def parse_header(line):
+    match = HEADER.match(line)
+    if not match:
+        return None
+    try:
+        return SweepHeader(match["model"], match["section"], float(match["temp_c"]),
+                           float(match["vdd"]), float(match["w_um"]))
+    except ValueError:
+        return None
+
+
+def check_header(path, text, expected):
+    """The corner, device and width that the file says it was swept at must be the ones asked for."""
+    first = text.splitlines()[0] if text else ""
+    found = parse_header(first)
+    if found is None:
+        raise SweepError(f"sweep {path} does not begin with the header of sizing/sweep.py, "
+                         f"so its corner is unknown: '{first[:80]}'")
+    same = (found.model == expected.model and found.section == expected.section
+            and all(math.isclose(a, b, rel_tol=1e-9, abs_tol=1e-9) for a, b in (
+                (found.temp_c, expected.temp_c), (found.vdd, expected.vdd), (found.w_um, expected.w_um))))
+    if not same:
+        raise SweepError(f"sweep {path} holds {found.describe()}, but {expected.describe()} was asked for")
+
+
+def read_sweep(path, expected):
     """Rows of a sizing/data sweep file grouped by L: {l_um: {column: array}}."""
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise SweepError(f"cannot read sweep {path}: {error.strerror}") from None
+    check_header(path, text, expected)
 
     lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
     if len(lines) < 2:
@@ -176,7 +250,8 @@ def read_sweep(path):
             for length, rows in groups.items()}
 
 
-def extract_file(path, w_um, temp_c):
+def extract_file(path, expected):
     """Fit for every length in a sweep file, keyed by L in um."""
-    return {length: extract(columns["id_a"], columns["gm_s"], w_um, length, temp_c)
-            for length, columns in sorted(read_sweep(path).items())}
+    return {length: extract(columns["vgs_v"], columns["id_a"], columns["gm_s"],
+                            expected.w_um, length, expected.temp_c)
+            for length, columns in sorted(read_sweep(path, expected).items())}

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from sizing.ekv import SweepHeader
+
 ROOT = Path(__file__).resolve().parent.parent
 DATA = ROOT / "sizing" / "data"
 
@@ -41,6 +43,11 @@ OP_PARAMETERS = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol")
 
 def data_path(corner, mos_type):
     return DATA / f"{corner}_{mos_type}.csv"
+
+
+def header(corner_name, mos_type):
+    corner = CORNERS[corner_name]
+    return SweepHeader(f"sg13_lv_{mos_type}", corner.section, corner.temp_c, corner.vdd, WIDTH_UM)
 
 
 def device_name(index, mos_type):
@@ -140,13 +147,9 @@ def above_leakage_floor(vgs, ids, gm, tolerance=0.02):
 
 
 def write_csv(path, corner_name, mos_type, table):
-    corner = CORNERS[corner_name]
-    header = (f"# written by sizing/sweep.py: sg13_lv_{mos_type}, {corner.section}, "
-              f"{corner.temp_c:g} C, VDD {corner.vdd:g} V, W {WIDTH_UM:g} um, ng 1, "
-              f"|Vds| {corner.vdd / 2:g} V, vgs_v is Vsg for pmos\n")
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w") as handle:
-        handle.write(header)
+        handle.write(header(corner_name, mos_type).line() + "\n")
         handle.write(",".join(COLUMNS) + "\n")
         for row in table:
             handle.write("{:g},{:.3f},{:.6e},{:.6e},{:.6e},{:.6e}\n".format(*row))

@@ -14,7 +14,7 @@ INVERSION_GRID = (0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50, 100)
 
 def fits_for(corner, mos_type, path=None):
     path = path or sweep.data_path(corner, mos_type)
-    return ekv.extract_file(path, sweep.WIDTH_UM, sweep.CORNERS[corner].temp_c)
+    return ekv.extract_file(path, sweep.header(corner, mos_type))
 
 
 def figures_of_merit(columns, fit):
@@ -30,7 +30,7 @@ def figures_of_merit(columns, fit):
 
 
 def lookup_rows(corner, mos_type, path=None):
-    sweeps = ekv.read_sweep(path or sweep.data_path(corner, mos_type))
+    sweeps = ekv.read_sweep(path or sweep.data_path(corner, mos_type), sweep.header(corner, mos_type))
     fits = fits_for(corner, mos_type, path)
     for length, columns in sorted(sweeps.items()):
         curves = figures_of_merit(columns, fits[length])
@@ -51,12 +51,13 @@ def write_ekv(path=EKV_PATH):
     with open(path, "w") as handle:
         handle.write("# written by sizing/tables.py from the sizing/data sweeps, "
                      f"W {sweep.WIDTH_UM:g} um drawn, Kp in A/V^2 per drawn W/L\n")
-        handle.write("corner,type,l_um,temp_c,n,kp_a_v2,gm_id_max\n")
+        handle.write("corner,type,l_um,temp_c,n,kp_a_v2,gm_id_max,if_min,if_max\n")
         for corner in sweep.CORNERS:
             for mos_type in sweep.TYPES:
                 for length, fit in fits_for(corner, mos_type).items():
                     handle.write(f"{corner},{mos_type},{length:g},{sweep.CORNERS[corner].temp_c:g},"
-                                 f"{fit.n:.4f},{fit.kp:.4e},{fit.gm_id_max:.3f}\n")
+                                 f"{fit.n:.4f},{fit.kp:.4e},{fit.gm_id_max:.3f},"
+                                 f"{fit.if_min:.3e},{fit.if_max:.2f}\n")
 
 
 def write_lookup(path=LOOKUP_PATH):

@@ -127,7 +127,7 @@ def test_table_without_a_circuit_fails(case, capsys):
     ("load,nmos,mirror load,5e-6,1.5,4,1", "load,pmos,mirror load,5e-6,1.5,4,1", "no sg13_lv_pmos"),
     ("pair,pmos,input pair,5e-6,1,1,2", "pair,pmos,input pair,5,1,1,2", "the column is in A"),
     ("pair,pmos,input pair,5e-6,1,1,2", "pair,pmos,input pair,5e-6,1,-1,2", "must be positive"),
-    ("pair,pmos,input pair,5e-6,1,1,2", "pair,pmos,input pair,5e-9,1,100,2", "minimum"),
+    ("pair,pmos,input pair,5e-6,1,1,2", "pair,pmos,input pair,5e-9,1,50,2", "minimum"),
 ])
 def test_inconsistent_table_fails(case, capsys, old, new, message):
     case["table"].write_text(case["table"].read_text().replace(old, new))
@@ -142,6 +142,77 @@ def test_length_outside_the_sweep_fails(case, capsys):
     case["netlist"].write_text(case["netlist"].read_text().replace("w=2u l=2u m=4", "w=2u l=20u m=4"))
     assert apply.main(case["args"]) == 2
     assert "outside the swept" in capsys.readouterr().err
+
+
+# inversion factor within the sweep
+
+def test_inversion_range_takes_the_narrower_neighbour(case):
+    parameters = apply.read_parameters(case["root"] / "ekv.csv")
+
+    # the nmos limits are tighter at 2 um and the pmos ones at 1 um
+    assert apply.inversion_range(parameters, "nmos", 1.0) == (1e-3, 150)
+    assert apply.inversion_range(parameters, "nmos", 2.0) == (1e-4, 120)
+    assert apply.inversion_range(parameters, "nmos", 1.5) == (1e-3, 120)
+    assert apply.inversion_range(parameters, "pmos", 1.5) == (1e-3, 60)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("load,nmos,mirror load,5e-6,1.5,4,1", "load,nmos,mirror load,5e-6,1.5,130,1"),
+    ("load,nmos,mirror load,5e-6,1.5,4,1", "load,nmos,mirror load,5e-6,1.5,5e-4,1"),
+    ("pair,pmos,input pair,5e-6,1,1,2", "pair,pmos,input pair,5e-6,1,70,2"),
+    ("pair,pmos,input pair,5e-6,1,1,2", "pair,pmos,input pair,5e-6,1,5e-5,2"),
+    ("tail,pmos,tail source,10e-6,2,2,4", "tail,pmos,tail source,10e-6,2,95,4"),
+])
+def test_inversion_beyond_the_sweep_fails(case, capsys, old, new):
+    case["table"].write_text(case["table"].read_text().replace(old, new))
+    before = case["netlist"].read_text()
+    assert apply.main(case["args"]) == 2
+    device = new.split(",")[0]
+    assert f"row {device}: I_F = " in capsys.readouterr().err
+    assert case["netlist"].read_text() == before
+
+
+def test_inversion_inside_the_sweep_passes(case):
+    # 70 is beyond the pmos sweep at 1 um but inside it at 2 um
+    text = case["table"].read_text().replace("tail,pmos,tail source,10e-6,2,2,4",
+                                             "tail,pmos,tail source,350e-6,2,70,4")
+    case["table"].write_text(text)
+    assert apply.main(case["args"]) == 0
+    tail = 350e-6 * 2.0 / (2 * 1.20 * 120e-6 * UT_27C**2 * 70)
+    assert width_on(case["netlist"], "XM5") == pytest.approx(on_grid(tail, 4), abs=1e-9)
+
+
+def switch_row(mos_type, inversion):
+    return apply.Row("switch", mos_type, 1e-3, 0.13, inversion, 1)
+
+
+@pytest.mark.parametrize("mos_type, inversion, inside", [
+    ("nmos", 100, False), ("nmos", 91.5, False), ("nmos", 90, True),
+    ("pmos", 80, False), ("pmos", 64, False), ("pmos", 60, True),
+])
+def test_switches_at_full_gate_drive(mos_type, inversion, inside):
+    parameters = apply.read_parameters(ROOT / "sizing" / "data" / "ekv.csv")
+    lowest, highest = apply.inversion_range(parameters, mos_type, 0.13)
+    assert highest == pytest.approx({"nmos": 90.9, "pmos": 63.4}[mos_type], abs=0.1)
+    if inside:
+        apply.check_inversion(switch_row(mos_type, inversion), parameters)
+    else:
+        with pytest.raises(apply.SizingError, match="outside the"):
+            apply.check_inversion(switch_row(mos_type, inversion), parameters)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: "\n".join(line if line.startswith("#") else ",".join(line.split(",")[:7])
+                           for line in text.splitlines()),
+    lambda text: text.replace("1.0e-03,150", "1.0e-03,many"),
+    lambda text: text.replace("1.0e-03,150", "200,150"),
+    lambda text: text.replace("1.0e-03,150", "1.0e-03,nan"),
+])
+def test_garbled_inversion_range_fails(case, capsys, edit):
+    path = case["root"] / "ekv.csv"
+    path.write_text(edit(path.read_text()))
+    assert apply.main(case["args"]) == 2
+    assert str(path.name) in capsys.readouterr().err
 
 
 def test_missing_parameter_file_fails(case, capsys):

@@ -1,5 +1,6 @@
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,7 @@ from sizing import ekv, sweep, tables  # noqa: E402
 N = 1.3
 KP = 300e-6
 VT0 = 0.4
+TT = ekv.SweepHeader("sg13_lv_nmos", "mos_tt", 27.0, 1.2, 1.0)
 
 
 def synthetic_sweep(n=N, kp=KP, w_um=1.0, l_um=1.0, temp_c=27.0, vdd=1.2, step=0.005):
@@ -55,8 +57,7 @@ def test_thermal_voltage_at_the_corners():
 # synthetic curve with known n and Kp
 
 def test_weak_inversion_plateau_is_one_over_n_ut():
-    _, id_a, gm_s = synthetic_sweep()
-    fit = ekv.extract(id_a, gm_s, 1.0, 1.0, 27.0)
+    fit = ekv.extract(*synthetic_sweep(), 1.0, 1.0, 27.0)
     assert fit.gm_id_max == pytest.approx(1 / (N * ekv.thermal_voltage(27.0)), rel=0.01)
 
 
@@ -66,8 +67,7 @@ def test_weak_inversion_plateau_is_one_over_n_ut():
     (1.15, 500e-6, 0.5, 10.0, 0.0, 1.08),
 ])
 def test_n_and_kp_come_back(n, kp, w_um, l_um, temp_c, vdd):
-    _, id_a, gm_s = synthetic_sweep(n, kp, w_um, l_um, temp_c, vdd)
-    fit = ekv.extract(id_a, gm_s, w_um, l_um, temp_c)
+    fit = ekv.extract(*synthetic_sweep(n, kp, w_um, l_um, temp_c, vdd), w_um, l_um, temp_c)
     assert fit.n == pytest.approx(n, rel=0.01)
     assert fit.kp == pytest.approx(kp, rel=0.02)
     assert fit.ispec == pytest.approx(ekv.specific_current(n, kp, w_um, l_um, ekv.thermal_voltage(temp_c)),
@@ -75,8 +75,7 @@ def test_n_and_kp_come_back(n, kp, w_um, l_um, temp_c, vdd):
 
 
 def test_wrong_temperature_moves_n():
-    _, id_a, gm_s = synthetic_sweep(temp_c=27.0)
-    fit = ekv.extract(id_a, gm_s, 1.0, 1.0, 100.0)
+    fit = ekv.extract(*synthetic_sweep(temp_c=27.0), 1.0, 1.0, 100.0)
     assert fit.n < 0.85 * N
 
 
@@ -84,26 +83,28 @@ def test_wrong_temperature_moves_n():
 
 def vgs_read_as_id():
     vgs, id_a, _ = synthetic_sweep()
-    return vgs[1:], np.gradient(vgs, id_a)[1:]
+    return vgs[1:], vgs[1:], np.gradient(vgs, id_a)[1:]
 
 
 CORRUPTIONS = {
-    "id doubled": lambda v, i, g: (2 * i, g),
-    "id halved": lambda v, i, g: (i / 2, g),
-    "gm doubled": lambda v, i, g: (i, 2 * g),
-    "gm halved": lambda v, i, g: (i, g / 2),
-    "gm and id exchanged": lambda v, i, g: (g, i),
+    "id doubled": lambda v, i, g: (v, 2 * i, g),
+    "id halved": lambda v, i, g: (v, i / 2, g),
+    "gm doubled": lambda v, i, g: (v, i, 2 * g),
+    "gm halved": lambda v, i, g: (v, i, g / 2),
+    "gm and id exchanged": lambda v, i, g: (v, g, i),
     "vgs read as id": lambda v, i, g: vgs_read_as_id(),
-    "gm taken as dVgs/dID": lambda v, i, g: (i, np.gradient(v, i)),
+    "gm taken as dVgs/dID": lambda v, i, g: (v, i, np.gradient(v, i)),
+    "gm one row later than id": lambda v, i, g: (v[1:], i[1:], g[:-1]),
+    "gm one row earlier than id": lambda v, i, g: (v[:-1], i[:-1], g[1:]),
+    "vgs in mV": lambda v, i, g: (1000 * v, i, g),
 }
 
 
 @pytest.mark.parametrize("name", CORRUPTIONS)
 def test_corruption_fails_or_moves_far(name):
-    vgs, id_a, gm_s = synthetic_sweep()
-    id_bad, gm_bad = CORRUPTIONS[name](vgs, id_a, gm_s)
+    vgs_bad, id_bad, gm_bad = CORRUPTIONS[name](*synthetic_sweep())
     try:
-        fit = ekv.extract(id_bad, gm_bad, 1.0, 1.0, 27.0)
+        fit = ekv.extract(vgs_bad, id_bad, gm_bad, 1.0, 1.0, 27.0)
     except ekv.SweepError:
         return
     assert far_from_truth(fit), f"{name} gave n = {fit.n:.3f}, Kp = {fit.kp:.3g}"
@@ -117,39 +118,103 @@ def garbled():
     order = rng.permutation(len(id_a))
     with_nan = id_a.copy()
     with_nan[100] = np.nan
+    vgs_nan = vgs.copy()
+    vgs_nan[100] = np.nan
+    vgs_repeated = vgs.copy()
+    vgs_repeated[100] = vgs_repeated[99]
+    weak, strong, moderate = vgs < 0.45, vgs > 0.6, vgs > 0.3
     return {
-        "empty": (np.array([]), np.array([])),
-        "few points": (id_a[::60], gm_s[::60]),
-        "first rows only": (id_a[:8], gm_s[:8]),
-        "weak inversion only": (id_a[vgs < 0.45], gm_s[vgs < 0.45]),
-        "strong inversion only": (id_a[vgs > 0.6], gm_s[vgs > 0.6]),
-        "starts in moderate inversion": (id_a[vgs > 0.3], gm_s[vgs > 0.3]),
-        "nan": (with_nan, gm_s),
-        "shuffled": (id_a[order], gm_s[order]),
-        "reversed": (id_a[::-1], gm_s[::-1]),
-        "id in uA read as A": (id_a * 1e6, gm_s * 1e6),
-        "gm in uS over id in A": (id_a, gm_s * 1e6),
-        "lengths differ": (id_a, gm_s[:-1]),
-        "negative gm": (id_a, -gm_s),
-        "text": (["1e-9"] * 30, ["a"] * 30),
+        "empty": (np.array([]), np.array([]), np.array([])),
+        "few points": (vgs[::60], id_a[::60], gm_s[::60]),
+        "first rows only": (vgs[:8], id_a[:8], gm_s[:8]),
+        "weak inversion only": (vgs[weak], id_a[weak], gm_s[weak]),
+        "strong inversion only": (vgs[strong], id_a[strong], gm_s[strong]),
+        "starts in moderate inversion": (vgs[moderate], id_a[moderate], gm_s[moderate]),
+        "nan": (vgs, with_nan, gm_s),
+        "nan in vgs": (vgs_nan, id_a, gm_s),
+        "vgs repeated": (vgs_repeated, id_a, gm_s),
+        "vgs reversed": (vgs[::-1], id_a, gm_s),
+        "shuffled": (vgs, id_a[order], gm_s[order]),
+        "reversed": (vgs, id_a[::-1], gm_s[::-1]),
+        "id in uA read as A": (vgs, id_a * 1e6, gm_s * 1e6),
+        "gm in uS over id in A": (vgs, id_a, gm_s * 1e6),
+        "lengths differ": (vgs, id_a, gm_s[:-1]),
+        "vgs one row short": (vgs[:-1], id_a, gm_s),
+        "negative gm": (vgs, id_a, -gm_s),
+        "text": ([str(v) for v in vgs[:30]], ["1e-9"] * 30, ["a"] * 30),
     }
 
 
 @pytest.mark.parametrize("name", garbled())
 def test_garbled_sweep_raises(name):
-    id_a, gm_s = garbled()[name]
     with pytest.raises(ekv.SweepError):
-        ekv.extract(id_a, gm_s, 1.0, 1.0, 27.0)
+        ekv.extract(*garbled()[name], 1.0, 1.0, 27.0)
 
 
 def test_sweep_error_is_a_value_error():
     assert issubclass(ekv.SweepError, ValueError)
 
 
+# gm against dID/dVgs
+
+def test_gm_check_gives_the_shift_error():
+    # In weak inversion a gm one row late is exp(-x) times its own value, and
+    # the central difference is sinh(x)/x times the true slope, x = 5 mV/(n UT).
+    x = 0.005 / (N * ekv.thermal_voltage(27.0))
+    expected = 100 * (math.exp(-x) * x / math.sinh(x) - 1)
+    assert expected == pytest.approx(-14.1, abs=0.05)
+    vgs, id_a, gm_s = synthetic_sweep()
+    with pytest.raises(ekv.SweepError, match=r"dID/dVgs by -14\.1% at Vgs = 0\.\d{3} V"):
+        ekv.extract(vgs[1:], id_a[1:], gm_s[:-1], 1.0, 1.0, 27.0)
+
+
+@pytest.mark.parametrize("where", [0.1, 0.9])
+@pytest.mark.parametrize("error", [0.08, -0.08])
+def test_one_bad_gm_row_raises(where, error):
+    vgs, id_a, gm_s = synthetic_sweep()
+    row = int(np.argmin(np.abs(vgs - where)))
+    gm_s[row] *= 1 + error
+    with pytest.raises(ekv.SweepError, match="dID/dVgs"):
+        ekv.extract(vgs, id_a, gm_s, 1.0, 1.0, 27.0)
+
+
+@pytest.mark.parametrize("error", [0.03, -0.03])
+def test_gm_within_tolerance_passes(error):
+    vgs, id_a, gm_s = synthetic_sweep()
+    gm_s[int(np.argmin(np.abs(vgs - 0.7)))] *= 1 + error
+    fit = ekv.extract(vgs, id_a, gm_s, 1.0, 1.0, 27.0)
+    assert fit.n == pytest.approx(N, rel=0.01)
+
+
+SS_COLD_NMOS = sweep.header("ss_cold", "nmos")
+
+
+def committed_ss_cold_nmos_1um():
+    columns = ekv.read_sweep(sweep.data_path("ss_cold", "nmos"), SS_COLD_NMOS)[1.0]
+    return columns["vgs_v"], columns["id_a"], columns["gm_s"]
+
+
+def test_committed_sweep_aligned():
+    fit = ekv.extract(*committed_ss_cold_nmos_1um(), 1.0, 1.0, 0.0)
+    assert fit.n == pytest.approx(1.216, abs=0.001)
+    assert fit.kp == pytest.approx(512e-6, rel=0.002)
+
+
+@pytest.mark.parametrize("shift", ["later", "earlier"])
+def test_committed_sweep_with_gm_shifted_raises(shift):
+    vgs, id_a, gm_s = committed_ss_cold_nmos_1um()
+    if shift == "later":
+        vgs, id_a, gm_s = vgs[1:], id_a[1:], gm_s[:-1]
+    else:
+        vgs, id_a, gm_s = vgs[:-1], id_a[:-1], gm_s[1:]
+    with pytest.raises(ekv.SweepError, match="dID/dVgs"):
+        ekv.extract(vgs, id_a, gm_s, 1.0, 1.0, 0.0)
+
+
 # sweep files
 
-def write_sweep(path, vgs, id_a, gm_s, comment=True):
-    lines = ["# synthetic sweep"] if comment else []
+def write_sweep(path, vgs, id_a, gm_s, header=TT):
+    lines = [header.line()] if header else []
     lines.append("l_um,vgs_v,id_a,gm_s,gds_s,cgg_f")
     lines += [f"1,{v:.3f},{i:.6e},{g:.6e},{i / 5:.6e},1e-15" for v, i, g in zip(vgs, id_a, gm_s)]
     path.write_text("\n".join(lines) + "\n")
@@ -158,14 +223,58 @@ def write_sweep(path, vgs, id_a, gm_s, comment=True):
 def test_sweep_file_round_trip(tmp_path):
     path = tmp_path / "tt_nmos.csv"
     write_sweep(path, *synthetic_sweep())
-    fits = ekv.extract_file(path, 1.0, 27.0)
+    fits = ekv.extract_file(path, TT)
     assert list(fits) == [1.0]
     assert fits[1.0].n == pytest.approx(N, rel=0.01)
 
 
 def test_missing_file_raises(tmp_path):
     with pytest.raises(ekv.SweepError, match="cannot read"):
-        ekv.extract_file(tmp_path / "nokit_nmos.csv", 1.0, 27.0)
+        ekv.extract_file(tmp_path / "nokit_nmos.csv", TT)
+
+
+def test_header_written_by_the_sweep_reads_back(tmp_path):
+    path = tmp_path / "ss_cold_pmos.csv"
+    sweep.write_csv(path, "ss_cold", "pmos", np.array([[1.0, 0.5, 1e-6, 2e-5, 1e-7, 1e-15]]))
+    found = ekv.parse_header(path.read_text().splitlines()[0])
+    assert found == ekv.SweepHeader("sg13_lv_pmos", "mos_ss", 0.0, 1.08, 1.0)
+
+
+def header_for(corner, mos_type="nmos"):
+    return sweep.header(corner, mos_type)
+
+
+@pytest.mark.parametrize("written, asked", [
+    (header_for("ff_hot"), header_for("ss_cold")),
+    (header_for("ss_cold"), header_for("ff_hot")),
+    (header_for("tt"), header_for("ss_cold")),
+    (header_for("tt", "pmos"), header_for("tt")),
+    (header_for("tt"), header_for("tt", "pmos")),
+    (ekv.SweepHeader("sg13_lv_nmos", "mos_ss", 27.0, 1.2, 1.0), header_for("tt")),
+    (ekv.SweepHeader("sg13_lv_nmos", "mos_tt", 0.0, 1.2, 1.0), header_for("tt")),
+    (ekv.SweepHeader("sg13_lv_nmos", "mos_tt", 27.0, 1.08, 1.0), header_for("tt")),
+    (ekv.SweepHeader("sg13_lv_nmos", "mos_tt", 27.0, 1.2, 2.0), header_for("tt")),
+])
+def test_sweep_of_another_corner_raises(tmp_path, written, asked):
+    path = tmp_path / "sweep.csv"
+    write_sweep(path, *synthetic_sweep(temp_c=written.temp_c, vdd=written.vdd), header=written)
+    with pytest.raises(ekv.SweepError, match="was asked for"):
+        ekv.extract_file(path, asked)
+
+
+@pytest.mark.parametrize("first", [
+    None,
+    "# synthetic sweep",
+    "# written by sizing/sweep.py: sg13_lv_nmos, mos_tt, hot C, VDD 1.2 V, W 1 um, ng 1, ",
+    "# written by sizing/sweep.py: sg13_lv_nmos, mos_tt, 27 C, W 1 um, ng 1, |Vds| 0.6 V",
+])
+def test_sweep_without_a_readable_header_raises(tmp_path, first):
+    path = tmp_path / "sweep.csv"
+    write_sweep(path, *synthetic_sweep(), header=None)
+    if first:
+        path.write_text(first + "\n" + path.read_text())
+    with pytest.raises(ekv.SweepError, match="corner is unknown"):
+        ekv.extract_file(path, TT)
 
 
 @pytest.mark.parametrize("text", [
@@ -178,7 +287,7 @@ def test_empty_or_headless_file_raises(tmp_path, text):
     path = tmp_path / "bad.csv"
     path.write_text(text)
     with pytest.raises(ekv.SweepError):
-        ekv.extract_file(path, 1.0, 27.0)
+        ekv.extract_file(path, TT)
 
 
 def test_shuffled_file_raises(tmp_path):
@@ -187,7 +296,7 @@ def test_shuffled_file_raises(tmp_path):
     path = tmp_path / "shuffled.csv"
     write_sweep(path, vgs[order], id_a[order], gm_s[order])
     with pytest.raises(ekv.SweepError):
-        ekv.extract_file(path, 1.0, 27.0)
+        ekv.extract_file(path, TT)
 
 
 def test_nan_in_gds_column_raises(tmp_path):
@@ -199,7 +308,7 @@ def test_nan_in_gds_column_raises(tmp_path):
     lines[50] = ",".join(fields)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ekv.SweepError, match="NaN"):
-        ekv.read_sweep(path)
+        ekv.read_sweep(path, TT)
 
 
 def test_truncated_file_raises(tmp_path):
@@ -209,10 +318,34 @@ def test_truncated_file_raises(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:-1]) + "\n" + lines[-1][:9])
     with pytest.raises(ekv.SweepError):
-        ekv.extract_file(path, 1.0, 27.0)
+        ekv.extract_file(path, TT)
 
 
 # committed data
+
+def signoff_corners():
+    limits = tomllib.loads((ROOT / "signoff" / "sense.limits.toml").read_text())
+    return {corner["name"]: corner for corner in limits["corner"]}
+
+
+def test_sweep_corners_are_the_signoff_corners():
+    corners = signoff_corners()
+    assert sorted(sweep.CORNERS) == sorted(corners)
+    for name, corner in sweep.CORNERS.items():
+        assert corner.section == "mos_" + corners[name]["process"]
+        assert corner.temp_c == corners[name]["temp"]
+        assert corner.vdd == corners[name]["vdd"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+@pytest.mark.parametrize("mos_type", sweep.TYPES)
+def test_committed_sweep_was_run_at_its_signoff_corner(corner, mos_type):
+    expected = signoff_corners()[corner]
+    first = sweep.data_path(corner, mos_type).read_text().splitlines()[0]
+    found = ekv.parse_header(first)
+    assert found == ekv.SweepHeader(f"sg13_lv_{mos_type}", "mos_" + expected["process"],
+                                    expected["temp"], expected["vdd"], 1.0)
+
 
 @pytest.mark.parametrize("corner", sweep.CORNERS)
 @pytest.mark.parametrize("mos_type", sweep.TYPES)
