@@ -3,7 +3,7 @@
 PYTHON ?= .venv/bin/python
 SAR = build/sar
 
-.PHONY: all setup sar sizing charts apply-sizing test check signoff calibrate clean
+.PHONY: all setup sar sizing charts apply-sizing test check signoff calibrate rules clean
 
 all: sar
 
@@ -53,6 +53,10 @@ signoff: all
 
 calibrate: setup all
 	signoff sim signoff/sense.toml calibrate --corner tt
+
+# latch-up tie distance and wide-line spacing of the drawn core
+rules: setup build/gds/core.gds
+	$(PYTHON) layout/rules.py build/gds/core.gds
 
 clean:
 	rm -rf build
