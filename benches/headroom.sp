@@ -6,19 +6,58 @@ Xhi hi vdd 0 sg13g2_tiehi
 Xlo lo vdd 0 sg13g2_tielo
 Xdut vdd 0 vref sensep sensen lo out hi lo lo lo lo lo lo lo lo lo cmp rstn sense_afe
 
+* Replicas of one pair device and one sink, set to the measured node voltages after the
+* first operating point. The core's own devices lose their names once it is extracted, so
+* the saturation voltages are read from these copies instead.
+Vpair_gate pair_gate 0 0
+Vpair_source pair_source 0 0
+Vpair_drain pair_drain 0 0
+Xpair pair_drain pair_gate pair_source vdd sg13_lv_pmos w=48u l=1u ng=4
+Vsink_gate sink_gate 0 0
+Vsink_drain sink_drain 0 0
+Xsink sink_drain sink_gate 0 0 sg13_lv_nmos w=24u l=2u ng=4
+
 * The pair's gates sit at VREF/21 in normal mode. Pulling them to ground would lower the
 * sources by as much with the drains fixed, so that drop is taken off the margin.
 .control
 op
 let gate_n = v(xdut.inn)
 let gate_p = v(xdut.inp)
-let margin_n = v(xdut.xcore.xota.tail) - v(xdut.xcore.loadl) - @n.xdut.xcore.xota.xm1.nsg13_lv_pmos[vdss] - gate_n
-let margin_p = v(xdut.xcore.xota.tail) - v(xdut.xcore.loadr) - @n.xdut.xcore.xota.xm2.nsg13_lv_pmos[vdss] - gate_p
+let tail = v(xdut.xcore.xota.tail)
+let load_n = v(xdut.xcore.loadl)
+let load_p = v(xdut.xcore.loadr)
+let sink_bias = v(xdut.xcore.xota.vbn)
+
+* the INN side, then the INP side
+alter vpair_gate dc = gate_n
+alter vpair_source dc = tail
+alter vpair_drain dc = load_n
+alter vsink_gate dc = sink_bias
+alter vsink_drain dc = load_n
+op
+let vdss_pair_n = @n.xpair.nsg13_lv_pmos[vdss]
+let vdss_sink_n = @n.xsink.nsg13_lv_nmos[vdss]
+alter vpair_gate dc = op1.gate_p
+alter vpair_drain dc = op1.load_p
+alter vsink_drain dc = op1.load_p
+op
+let vdss_pair_p = @n.xpair.nsg13_lv_pmos[vdss]
+let vdss_sink_p = @n.xsink.nsg13_lv_nmos[vdss]
+
+* The figures are worked out in the first plot, where the node voltages are.
+setplot op1
+let vdss_pair_n = op2.vdss_pair_n
+let vdss_sink_n = op2.vdss_sink_n
+let vdss_pair_p = op3.vdss_pair_p
+let vdss_sink_p = op3.vdss_sink_p
+
+let margin_n = tail - load_n - vdss_pair_n - gate_n
+let margin_p = tail - load_p - vdss_pair_p - gate_p
 let margin_mv = 500 * (margin_n + margin_p - abs(margin_n - margin_p))
-let load_d = v(xdut.xcore.loadl) - @n.xdut.xcore.xota.xm3.nsg13_lv_nmos[vdss]
-let load_m = v(xdut.xcore.loadr) - @n.xdut.xcore.xota.xm4.nsg13_lv_nmos[vdss]
+let load_d = load_n - vdss_sink_n
+let load_m = load_p - vdss_sink_p
 let load_margin_mv = 500 * (load_d + load_m - abs(load_d - load_m))
-let load_gate_mv = 1000 * v(xdut.xcore.xota.vbn)
+let load_gate_mv = 1000 * sink_bias
 print margin_mv load_margin_mv load_gate_mv
 .endc
 .end
