@@ -1,0 +1,143 @@
+"""Each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst."""
+
+import argparse
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "corners/crossings.toml"
+COMMAND = "make crossings"
+
+CROSSINGS = {
+    "ss_cold_high": "ss, 1.32 V, 0 C, passives wcs",
+    "ff_hot_low": "ff, 1.08 V, 100 C, passives bcs",
+    "ss_passives_fast": "ss, 1.08 V, 0 C, passives bcs",
+    "ff_passives_slow": "ff, 1.32 V, 100 C, passives wcs",
+    "sf_cold": "sf, 1.08 V, 0 C, passives typical",
+    "fs_cold": "fs, 1.08 V, 0 C, passives typical",
+    "sf_hot": "sf, 1.32 V, 100 C, passives typical",
+    "fs_hot": "fs, 1.32 V, 100 C, passives typical",
+}
+MAIN = ["ss_cold_high", "ff_hot_low", "ss_passives_fast", "ff_passives_slow"]
+SKEWED = ["sf_cold", "fs_cold", "sf_hot", "fs_hot"]
+
+BENCHES = [
+    ("Bias and reset", "startup", MAIN),
+    ("DAC reference", "refloop", MAIN),
+    ("Amplifier core", "loop", MAIN),
+    ("Amplifier core", "headroom", MAIN),
+    ("Amplifier core", "wakeup", MAIN),
+    ("Trim DAC", "trim", MAIN),
+    ("Network", "transfer", MAIN),
+    ("Comparator", "comparator", MAIN + SKEWED),
+    ("Calibration switches", "calswitch", MAIN),
+    ("Whole front end", "calibrate", MAIN),
+]
+
+
+def read_table(path):
+    """Rows of a table.md that signoff leaves, as dictionaries keyed by its header."""
+    lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or not lines[0].startswith("|"):
+        raise ValueError(f"{path}: no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    rows = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise ValueError(f"{path}: row with {len(cells)} cells under {len(header)} columns: {line}")
+        rows.append(dict(zip(header, cells)))
+    return rows
+
+
+def run(bench, corner, out_dir):
+    folder = out_dir / f"{bench}.{corner}"
+    log = out_dir / f"{bench}.{corner}.log"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+               "-j", "1", "--out", str(folder)]
+    with open(log, "w") as handle:
+        status = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
+    table = folder / "spec" / "table.md"
+    if status != 0 or not table.exists():
+        return None, f"signoff sim exited {status}, see {log.relative_to(ROOT)}"
+    try:
+        return read_table(table), None
+    except ValueError as error:
+        return None, str(error)
+
+
+def rst_table(header, rows):
+    widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(item).ljust(width) for item, width in zip(header, widths)).rstrip(), rule]
+    for row in rows:
+        lines.append("  ".join(str(item).ljust(width) for item, width in zip(row, widths)).rstrip())
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def document(results):
+    corners = rst_table(["Crossing", "Process, supply, temperature, passives"],
+                        [[name, text] for name, text in CROSSINGS.items()])
+    rows, failures = [], []
+    for block, bench, corner, table, error in results:
+        if table is None:
+            rows.append([block, bench, corner, "not measured", "", "", error])
+            failures.append(f"{bench} at {corner}")
+            continue
+        for row in table:
+            where = row.get("Where", corner)
+            figure = f"{row['Worst']} {row['Unit']}".strip()
+            rows.append([block, bench, where, row["Row"], figure, row["Limit"], row["Status"]])
+    results_table = rst_table(["Block", "Bench", "Crossing", "Row", "Figure", "Limit", "Met"], rows)
+    missed = [row for row in rows if not row[6].startswith("met") and row[3] != "not measured"]
+    summary = (f"{len(rows)} figures, {len(missed)} missed, {len(failures)} runs without a figure.")
+    text = f"""Crossings of the ranges
+=======================
+
+The sign-off corners (tt, ss_cold and ff_hot) pair slow devices with the low supply, cold and
+slow passives, and fast devices with the high supply, heat and fast passives. The crossings
+below take the other combinations that the specification's ranges allow. Each block's
+shortest bench ran once at each crossing, on the schematic and without mismatch, and the
+comparator's bench also ran at the skewed corners sf and fs.
+
+{corners}
+
+The table was written by ``{COMMAND}`` (corners/crossings.py), which runs
+``signoff sim {CONFIG} BENCH --corner CROSSING --samples 0`` for each line and copies the
+figures and verdicts that signoff printed for each row. {summary}
+
+{results_table}
+"""
+    return text, failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "4")))
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--doc", default="doc/crossings.rst")
+    parser.add_argument("--bench", action="append", help="run only these benches")
+    args = parser.parse_args(argv)
+
+    out_dir = ROOT / args.out
+    out_dir.mkdir(parents=True, exist_ok=True)
+    jobs = [(block, bench, corner) for block, bench, corners in BENCHES for corner in corners
+            if not args.bench or bench in args.bench]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        outcomes = list(pool.map(lambda job: run(job[1], job[2], out_dir), jobs))
+    results = [(block, bench, corner, table, error)
+               for (block, bench, corner), (table, error) in zip(jobs, outcomes)]
+
+    text, failures = document(results)
+    (ROOT / args.doc).write_text(text)
+    for failure in failures:
+        print(f"no figure: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
