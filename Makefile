@@ -3,7 +3,7 @@
 PYTHON ?= .venv/bin/python
 SAR = build/sar
 
-.PHONY: all setup sar sizing charts apply-sizing test check signoff calibrate clean
+.PHONY: all setup sar sizing charts apply-sizing test check signoff calibrate layout layout-png clean
 
 all: sar
 
@@ -36,6 +36,16 @@ apply-sizing: setup
 
 resnet:
 	$(PYTHON) circuits/resnet.py
+
+# layout of the amplifier core, drawn from the kit's PCells (runs with HOME empty or unset)
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+
+layout:
+	$(KLAYOUT) layout/core.py
+
+# the committed picture doc/core_layout.png
+layout-png: layout
+	$(KLAYOUT) layout/plot.py
 
 # tests and sign-off
 test: setup all
