@@ -1,9 +1,11 @@
 # ostinato-sense: build, tests and sign-off
 
 PYTHON ?= .venv/bin/python
+PDK_ROOT ?= /opt/pdk
 SAR = build/sar
+GDS = build/gds/core.gds
 
-.PHONY: all setup sar sizing charts apply-sizing test check signoff calibrate rules clean
+.PHONY: all setup sar sizing charts apply-sizing layout layout-png rules test check signoff calibrate crossings offset-record clean
 
 all: sar
 
@@ -37,6 +39,18 @@ apply-sizing: setup
 resnet:
 	$(PYTHON) circuits/resnet.py
 
+# layout of the amplifier core, drawn from the kit's PCells (runs with HOME empty or unset)
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+
+layout: $(GDS)
+
+$(GDS): layout/core.py
+	$(KLAYOUT) layout/core.py
+
+# the committed picture doc/core_layout.png
+layout-png: layout
+	$(KLAYOUT) layout/plot.py
+
 # tests and sign-off
 test: setup all
 	$(PYTHON) -m pytest -q tests
@@ -44,19 +58,29 @@ test: setup all
 # unit tests, then the whole sign-off run
 check: test signoff
 
-# the open items are printed after the verdict
-signoff: all
-	status=0; signoff run signoff/sense.toml || status=$$?; \
+# both configurations whole, then the open items after the verdicts
+signoff: all $(GDS)
+	status=0; \
+	signoff run signoff/sense.toml || status=$$?; \
+	signoff run signoff/core.toml || status=$$?; \
 	echo; echo "Pending (signoff/pending):"; \
 	grep -vE '^[[:space:]]*(#|$$)' signoff/pending || true; \
 	exit $$status
 
-calibrate: setup all
+calibrate: setup all $(GDS)
 	signoff sim signoff/sense.toml calibrate --corner tt
 
+# records outside CI: each block's shortest bench at the crossings of the ranges, and the
+# calibrated offset over 30 mismatch samples a corner
+crossings: setup all $(GDS)
+	$(PYTHON) corners/crossings.py
+
+offset-record: setup all $(GDS)
+	$(PYTHON) corners/offset_record.py
+
 # latch-up tie distance and wide-line spacing of the drawn core
-rules: setup build/gds/core.gds
-	$(PYTHON) layout/rules.py build/gds/core.gds
+rules: setup $(GDS)
+	$(PYTHON) layout/rules.py $(GDS)
 
 clean:
 	rm -rf build
