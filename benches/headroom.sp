@@ -1,10 +1,27 @@
 Headroom of the input pair and the first-stage sinks, 0 mV in
-.include circuits/sense_afe.spice
+.include circuits/bias.spice
+.include circuits/refloop.spice
+.include circuits/por.spice
+.include circuits/comparator.spice
+.include circuits/calswitch.spice
+.include circuits/resnet.spice
 .include benches/board.inc
 
+* The top is wired out here, with the core at the deck's top level, so that its inner nets
+* keep a name that reaches the extracted core as well.
 Xhi hi vdd 0 sg13g2_tiehi
 Xlo lo vdd 0 sg13g2_tielo
-Xdut vdd 0 vref sensep sensen lo out hi lo lo lo lo lo lo lo lo lo cmp rstn sense_afe
+Xbias vdd 0 lo pbias ng vcn pdb bias
+Xrefloop vdd 0 lo pdb vref ng vcn pdac refloop
+Xpor vdd 0 rstn por
+Xcore vdd 0 lo pbias pdac inp inn out hi lo lo lo lo lo lo core
+Xcomparator vdd 0 lo out vref cmp comparator
+Xswitches vdd 0 lo lo lo lo sensep sensen r1a r3a tapn tapp inn inp calswitch
+Xnetwork r1a r3a tapn tapp out vref 0 resnet
+Xwire_inp inp 0 cparasitic c=15f
+Xwire_inn inn 0 cparasitic c=15f
+Xwire_tapp tapp 0 cparasitic c=20f
+Xwire_tapn tapn 0 cparasitic c=20f
 
 * Replicas of one pair device and one sink, set to the measured node voltages after the
 * first operating point. The core's own devices lose their names once it is extracted, so
@@ -21,12 +38,12 @@ Xsink sink_drain sink_gate 0 0 sg13_lv_nmos w=24u l=2u ng=4
 * sources by as much with the drains fixed, so that drop is taken off the margin.
 .control
 op
-let gate_n = v(xdut.inn)
-let gate_p = v(xdut.inp)
-let tail = v(xdut.xcore.xota.tail)
-let load_n = v(xdut.xcore.loadl)
-let load_p = v(xdut.xcore.loadr)
-let sink_bias = v(xdut.xcore.xota.vbn)
+let gate_n = v(inn)
+let gate_p = v(inp)
+let tail = v(xcore.xota.tail)
+let load_n = v(xcore.loadl)
+let load_p = v(xcore.loadr)
+let sink_bias = v(xcore.xota.vbn)
 
 * the INN side, then the INP side
 alter vpair_gate dc = gate_n
