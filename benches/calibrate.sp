@@ -31,6 +31,7 @@ Xdone_load done_load done vdd 0 sg13g2_inv_1
 .meas tran done_us param='done_s * 1e6'
 .meas tran out_error_mv param='abs(out_signal - (20 * (sense_p - sense_n) + vref_pin)) * 1000'
 .meas tran offset_uv param='abs(out_zero - vref_pin) / 20 * 1e6'
+.meas tran offset_signed_uv param='(out_zero - vref_pin) / 20 * 1e6'
 
 * final code, each bit read as a whole number of vdd
 .meas tran bit5 find v(trim5) at={tend-0.1u}
