@@ -1,20 +1,4 @@
-"""Layout of the amplifier core (SPICE subcircuit core in circuits/core.spice): the Miller OTA
-and its 6-bit trim DAC, drawn from the kit's PCells (library SG13_dev) one instance at a time.
-
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
-
-writes build/gds/core.gds. Floorplan, top to bottom: the DAC unit array in its n-well, its
-drain buses, the steering rows; below them the OTA, its PMOS rows in a second n-well on the
-left (mirror and cascodes, bias stacks, the input pair in two rows), a channel of vertical
-wires, and its NMOS rows on the right (folding cascodes, sinks) with the resistor at their
-right end and the Miller capacitor under them.
-
-Wiring: in each device row the sources and drains reach horizontal Metal2 lanes above the
-diffusion and the gates reach Metal2 lanes below it; vertical Metal3 spines at fixed x join
-the lanes of one net across rows, and Metal4 bridges join the two sides of the channel. In
-the DAC, vertical Metal2 tracks between the columns carry the unit drains down to horizontal
-Metal3 buses, and Metal4 drops take the buses to the steering row. Units are in um.
-"""
+"""Amplifier core (OTA and trim DAC) from the kit's PCells, written to build/gds/core.gds."""
 import os
 from collections import defaultdict
 
@@ -93,11 +77,9 @@ def via(x, y, lo, hi):
                 square(METAL[metal - 1], x, y, 0.38)
 
 
-# ---------------------------------------------------------------------------------------
 # Device rows. A finger is (pcell, w, l, left net, gate net, right net), one PCell with one
 # gate. Source/drain lane j lies 0.45 + 0.5 j above the diffusion's bottom edge, gate lane k
 # 0.6 + 0.5 k below it. A dummy ("dummy" as its gate) has its gate and both sides tied in Metal1.
-# ---------------------------------------------------------------------------------------
 lanes = defaultdict(list)  # net: [y, [x of each via]]
 PITCH = 0.5
 
@@ -187,11 +169,9 @@ def taps(pcell, x1, x2, y, step=4.0):
     return x1 + (n - 1) * step + 1
 
 
-# ---------------------------------------------------------------------------------------
 # Trim DAC array: seven columns of 15 units (1 um by 20 um PMOS, channel along x), the outer
 # columns and the top and bottom units dummies, the n-well ties in a line above and below. Even columns have the source on the left,
 # odd ones are mirrored, so drain channels (D|D) and source channels (S|S) alternate.
-# ---------------------------------------------------------------------------------------
 slots = [list(line) for line in DAC_SLOTS.split()]
 ROWS, COLS = len(slots), len(slots[0])  # 13 by 5, columns 1..5 of the drawn array
 DRAIN = {"5": "source5", "4": "source4", "3": "source3", "2": "source2", "1": "source1",
@@ -312,11 +292,9 @@ label("PDAC", "Metal4", xl[1] + UA / 2, pdac_y)
 label("VDD", "Metal1", vdd_strips[0], TAP_HI + 0.5)
 
 
-# ---------------------------------------------------------------------------------------
 # Steering: per bit, XMP and XMN make select_n from SEL, XML steers the bit's units into one
 # folding node and XMR into the other. The keeper of the half cell's middle node sits with
 # the NMOS.
-# ---------------------------------------------------------------------------------------
 BITS = [("5", "TRIM5"), ("4", "TRIM4"), ("3", "TRIM3"), ("2", "TRIM2"), ("1", "TRIM1"), ("0", "TRIM0"), ("h", "HALF")]
 SRC = {"5": "source5", "4": "source4", "3": "source3", "2": "source2", "1": "source1", "0": "source0", "h": "source_half"}
 STEER_X, CELL_W = 4.0, 6.5
@@ -373,13 +351,11 @@ for i in (0, 3, 6):
     square("Via1", vx, y_sp + 0.45, 0.19)
     lane("VDD", y_sp + 0.45, vx)
 
-# ---------------------------------------------------------------------------------------
 # OTA. Left, the PMOS rows in one n-well: mirror and its cascodes, the bias stacks, then the
 # input pair in two rows (ABBA over BAAB) with the tail and the output driver at their ends.
 # Right of the spine channel, the NMOS rows: the folding cascodes, then the sinks (ABBAABBA)
 # with the output sink and the bias diodes; the Miller capacitor below them, the resistor at
 # their right. Dummies at the ends of matched groups.
-# ---------------------------------------------------------------------------------------
 def P(w, l, a, g, b):
     return ("pmos", w, l, a, g, b)
 

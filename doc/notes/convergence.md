@@ -24,3 +24,30 @@ Every run now also sets `cshunt=1e-16`, 0.1 fF from every node to ground, which 
 fallback a time constant at every node. The phase margin at ss_cold is 68.33 degrees with it,
 against 68.36 degrees from a run without it where a second attempt at the operating point
 happened to succeed (hand copies of the sign-off deck).
+
+## Operating point at ss_cold reached only by the transient fallback
+
+At ss_cold every DC bench of the whole front end still fails direct Newton, dynamic and true
+gmin stepping and source stepping, and ngspice then finds the operating point by its
+transient fallback. We traced it in copies of the headroom deck (scratch folder outside the
+repository, op only). Taking out any one of the bias, the comparator or the power-on reset
+lets dynamic gmin stepping converge, and taking out the core, the DAC reference, the switches
+or the network does not. Those three blocks are the ones with regenerative loops, and at
+0 C on slow devices their off transistors leak femtoamps, so nodes such as the comparator's
+tail and the reset's cut resistor are tied to a supply only by the 1 Tohm rshunt.
+
+The comparator's NAND hold latch is the state that matters. With CMPCLK low both its inputs
+are high, so CMP can hold either level, and a DC solution does not say which. When gmin
+stepping does converge (with `.nodeset` on the latch, or with `itl1=1000`), it lands on the
+latch's metastable point, CMP and its complement both at 0.527 V. The transient fallback
+lands on one of the two stable states, and which one depends on solver settings: with
+`gmin=1e-13` CMP came out high, with `abstol=1e-13` low. A nodeset on the latch, inside the
+comparator or at the top level, did not move direct Newton to a solution.
+
+We keep the fallback and do not add nodesets, because the DC benches do not depend on that
+state. In every variant the start-up latch of the bias was released (its kick node within
+9 uV of ground), RSTN was at VDD, and OUT agreed to 5 uV (0.293686 V at 0 mV in). CMP drives
+only the inverter that stands for the logic's input, and no DC bench reads a supply current.
+The calibrate and supply benches start from a supply ramp, where the latch state comes from
+the ramp itself, and the SAR logic only reads CMP after a strobe. The extracted core adds
+wiring capacitance and device nodes but no latch.
