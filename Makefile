@@ -55,8 +55,8 @@ layout-png: layout
 test: setup all
 	$(PYTHON) -m pytest -q tests
 
-# unit tests, then the whole sign-off run
-check: test signoff
+# unit tests, the project's own rule measurement, then the whole sign-off run
+check: test rules signoff
 
 # both configurations whole, then the open items after the verdicts
 signoff: all $(GDS)

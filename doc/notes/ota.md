@@ -42,3 +42,21 @@ here is drawn with fingers of at most 12 um (the pair is 48 um in four fingers).
 
 With the driver's gate pulled to VDD in power-down, nothing held OUT, and the feedback arm
 and the ADC input drifted. A small NMOS now pulls OUT to ground while PD is high.
+
+## Tail current follows the supply (open)
+
+At the crossing of fast devices, 100 C and the low supply (ff_hot_low in `make crossings`) the
+trim step at the OTA input came out at 0.2935 mV, above the 0.28 mV that the offset budget
+allows, while ff_hot at 1.32 V gives 0.271 mV. Hand copies of that trim deck at both supplies
+(scratch folder outside the repository, schematic core, op) showed the cause. The DAC unit
+current holds at 38.1 nA, but the tail carries 38.1 uA at 1.08 V and 43.6 uA at 1.32 V, and
+the pair's gm moves with it (245 against 268 uS for XM1). The PBIAS diode in the bias sits at
+a source-drain voltage equal to its own source-gate drop (0.63 V at 1.08 V), while the tail's
+drain is held near 0.47 V by the pair, so the tail's source-drain voltage follows VDD and its
+2 um channel passes on about 70% per volt of it at ff_hot. The constant-gm bias sets the
+diode's current, not the tail's, and the trim step's 8% window cannot take that.
+
+The fix is a cascode on the tail with a matching cascode on the PBIAS diode, so that both
+mirror sides see the same source-drain voltage at any supply. It adds a device to the drawn
+core and a cascode gate line, and is not done yet. The crossing stands on the pending list
+with its figure.
