@@ -24,7 +24,8 @@ CROSSINGS = {
 MAIN = ["ss_cold_high", "ff_hot_low", "ss_passives_fast", "ff_passives_slow"]
 SKEWED = ["sf_cold", "fs_cold", "sf_hot", "fs_hot"]
 
-# Benches whose rows are judged on mismatch samples run one sample besides the nominal run.
+# Benches whose rows are judged on mismatch samples also run two samples, the fewest that
+# signoff sim takes.
 SAMPLED = {"trim", "transfer", "comparator", "calibrate"}
 
 BENCHES = [
@@ -59,7 +60,7 @@ def read_table(path):
 def run(bench, corner, out_dir):
     folder = out_dir / f"{bench}.{corner}"
     log = out_dir / f"{bench}.{corner}.log"
-    samples = "1" if bench in SAMPLED else "0"
+    samples = "2" if bench in SAMPLED else "0"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", samples,
                "-j", "1", "--out", str(folder)]
     with open(log, "w") as handle:
@@ -105,15 +106,14 @@ def document(results):
 The sign-off corners (tt, ss_cold and ff_hot) pair slow devices with the low supply, cold and
 slow passives, and fast devices with the high supply, heat and fast passives. The crossings
 below take the other combinations that the specification's ranges allow. Each block's
-shortest bench ran once at each crossing without mismatch, and once more on the first
-mismatch sample where its rows are judged on samples (trim, transfer, comparator and
-calibrate). The comparator's bench also ran at the skewed corners sf and fs. The amplifier
+shortest bench ran once at each crossing without mismatch, and on the first two mismatch
+samples where its rows are judged on samples (trim, transfer, comparator and calibrate). The comparator's bench also ran at the skewed corners sf and fs. The amplifier
 core is extracted from its layout, and the other blocks are schematics.
 
 {corners}
 
 The table was written by ``{COMMAND}`` (corners/crossings.py), which runs
-``signoff sim {CONFIG} BENCH --corner CROSSING --samples N`` (N is 0 or 1) for each line and copies the
+``signoff sim {CONFIG} BENCH --corner CROSSING --samples N`` (N is 0, or 2 where rows take samples) for each line and copies the
 figures and verdicts that signoff printed for each row. {summary}
 
 {results_table}

@@ -29,7 +29,8 @@ and the amplifier runs in short bursts between power-down intervals.
 | Power-on reset | circuits/por.spice | Clears the logic, no static current |
 | OTA | circuits/ota.spice | Two-stage Miller OTA, PMOS pair into a folded-cascode first stage, PMOS output driver |
 | Trim DAC | circuits/trimdac.spice | 6 binary-weighted bits of PMOS units steered between the folding nodes, plus a half-LSB cell |
-| Core | circuits/core.spice | OTA and DAC, the block that will be drawn |
+| Core | circuits/core.spice | OTA and DAC, the drawn block |
+| Core layout | layout/core.py | KLayout script that draws the core from the kit's PCells into build/gds/core.gds, with a common-centroid input pair and DAC array (picture: doc/core_layout.png) |
 | Comparator | circuits/comparator.spice | PMOS-input StrongARM with an SR latch |
 | Calibration switches | circuits/calswitch.spice | S_P, S_N, S_G, S_FB, S_SH, S_D and the 150 ns end of the open-loop phase |
 | Network | circuits/resnet.spice | rhigh units, 20 a long arm, 0.2 pF MIM across R2 and R4 (written by circuits/resnet.py) |
@@ -84,9 +85,10 @@ ends SIGNOFF OPEN.
 The project needs the `signoff` command, which is the project's sign-off. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. Rows not met yet are listed in
 signoff/pending, which the sign-off run prints. It also needs ngspice 45 with the IHP
-SG13G2 PDK under PDK_ROOT, Verilator and Yosys with read_slang, all of which the machine
-provides, and Python 3 with the packages in requirements.txt, which `make setup` installs
-into .venv.
+SG13G2 PDK under PDK_ROOT, KLayout with the PDK's PCells, Verilator and Yosys with
+read_slang, all of which the machine provides, and Python 3 with the packages in
+requirements.txt (the klayout module among them), which `make setup` installs into .venv.
+The sign-off command runs the kit's DRC deck, Magic and netgen for the drawn core.
 
 ## Running
 
@@ -96,9 +98,18 @@ environment and build the logic from source first.
 | Command | What it does |
 |---|---|
 | `make calibrate` | Runs the whole front end calibrating itself at the typical corner and prints its figures |
-| `make check` | Runs the unit tests and the whole sign-off run, then prints signoff/pending |
+| `make check` | Draws the core, runs the unit tests, the rule measurement and the whole sign-off run of both configurations, then prints signoff/pending |
 
 `.ci/run` installs the system packages that are missing (python3-venv, make, patch, rsync)
-and calls `make check`. Other targets are `make test` (unit tests only), `make signoff` (the
-sign-off run alone), `make sizing` (device sweeps and EKV tables), `make charts` and
-`make apply-sizing` (writes W from the tables into the netlists).
+and calls `make check`. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make test` | Unit tests only |
+| `make signoff` | Both sign-off runs (signoff/sense.toml and signoff/core.toml) alone |
+| `make layout` | Draws build/gds/core.gds |
+| `make layout-png` | Draws doc/core_layout.png from the GDS |
+| `make rules` | The project's own measurement of the kit rules LU.b and wide-line spacing on the core |
+| `make crossings` | Each block's shortest bench at the crossings of the ranges, into doc/crossings.rst (outside CI) |
+| `make offset-record` | The calibrated offset over 30 mismatch samples a corner, into doc/offset_record.rst (outside CI) |
+| `make sizing`, `make charts`, `make apply-sizing` | Device sweeps and EKV tables, their charts, and W from the tables into the netlists |
