@@ -57,21 +57,27 @@ def read_table(path):
     return rows
 
 
-def run(bench, corner, out_dir):
+def run(bench, corner, out_dir, simulate=True):
+    """The rows of one bench at one crossing. signoff sim exits 1 where a row is missed, so
+    its table decides, and a run that left no table has no figure."""
     folder = out_dir / f"{bench}.{corner}"
     log = out_dir / f"{bench}.{corner}.log"
     samples = "2" if bench in SAMPLED else "0"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", samples,
                "-j", "1", "--out", str(folder)]
-    with open(log, "w") as handle:
-        status = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
+    if simulate:
+        with open(log, "w") as handle:
+            subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
     table = folder / "spec" / "table.md"
-    if status != 0 or not table.exists():
-        return None, f"signoff sim exited {status}, see {log.relative_to(ROOT)}"
+    if not table.exists():
+        return None, f"no table from signoff sim, see {log.relative_to(ROOT)}"
     try:
-        return read_table(table), None
+        rows = read_table(table)
     except ValueError as error:
         return None, str(error)
+    if not rows:
+        return None, f"signoff sim judged no row, see {log.relative_to(ROOT)}"
+    return rows, None
 
 
 def rst_table(header, rows):
@@ -94,12 +100,15 @@ def document(results):
             failures.append(f"{bench} at {corner}")
             continue
         for row in table:
-            where = row.get("Where", corner)
+            where = row.get("Where") or corner
             figure = f"{row['Worst']} {row['Unit']}".strip()
             rows.append([block, bench, where, row["Row"], figure, row["Limit"], row["Status"]])
     results_table = rst_table(["Block", "Bench", "Crossing", "Row", "Figure", "Limit", "Met"], rows)
-    missed = [row for row in rows if not row[6].startswith("met") and row[3] != "not measured"]
-    summary = (f"{len(rows)} figures, {len(missed)} missed, {len(failures)} runs without a figure.")
+    missed = [row for row in rows if row[6].startswith("missed")]
+    unmeasured = [row for row in rows if row[6] == "not measured" and row[3] != "not measured"]
+    failures += [f"{row[3]} ({row[1]} at {row[2]})" for row in unmeasured]
+    summary = (f"{len(rows)} rows, {len(missed)} missed, {len(unmeasured)} not measured, "
+               f"{len(failures) - len(unmeasured)} runs without a table.")
     text = f"""Crossings of the ranges
 =======================
 
@@ -112,9 +121,12 @@ core is extracted from its layout, and the other blocks are schematics.
 
 {corners}
 
-The table was written by ``{COMMAND}`` (corners/crossings.py), which runs
-``signoff sim {CONFIG} BENCH --corner CROSSING --samples N`` (N is 0, or 2 where rows take samples) for each line and copies the
-figures and verdicts that signoff printed for each row. {summary}
+The runs were made by ``{COMMAND}`` (corners/crossings.py), which runs
+``signoff sim {CONFIG} BENCH --corner CROSSING --samples N`` for each line (N is 0, or 2
+where rows take samples) and copies the figures and verdicts that signoff printed for each
+row. ``corners/crossings.py --document-only`` writes this page again from the same runs.
+{summary} Every row that was missed or not measured stands in signoff/pending, and the
+design review table gives its cause.
 
 {results_table}
 """
@@ -127,6 +139,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--doc", default="doc/crossings.rst")
     parser.add_argument("--bench", action="append", help="run only these benches")
+    parser.add_argument("--document-only", action="store_true",
+                        help="write the document from the runs already in --out")
     args = parser.parse_args(argv)
 
     out_dir = ROOT / args.out
@@ -134,7 +148,7 @@ def main(argv=None):
     jobs = [(block, bench, corner) for block, bench, corners in BENCHES for corner in corners
             if not args.bench or bench in args.bench]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        outcomes = list(pool.map(lambda job: run(job[1], job[2], out_dir), jobs))
+        outcomes = list(pool.map(lambda job: run(job[1], job[2], out_dir, not args.document_only), jobs))
     results = [(block, bench, corner, table, error)
                for (block, bench, corner), (table, error) in zip(jobs, outcomes)]
 

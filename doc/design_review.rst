@@ -144,3 +144,125 @@ Cases of the second reading
        core line and the PBIAS diode copies the tail 1:1. The trim bench runs with
        six mismatch samples at every corner.
      - own rows trim_span_mismatch, trim_lsb and trim_dnl
+
+Findings on the first circuit and the drawn core
+------------------------------------------------
+
+The landed circuit and the plan for its layout were read again before the core was drawn,
+and the sizing scripts were run on a copy with single slips planted in them. The crossings of
+the ranges (doc/crossings.rst) added one case of their own (CR-1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - ``make``, the default target, fails on a fresh clone, because the gate-netlist
+       step calls the Python environment before it exists.
+     - minor
+     - The gate-netlist step waits for the environment (an order-only prerequisite).
+     - ``make`` in a clean clone (exit 0), and every CI run, which starts from one
+   * - RV-2
+     - At ss_cold every DC bench finds its operating point only through ngspice's
+       transient fallback, which may leave a latch in either state.
+     - minor
+     - Traced to the three blocks with regenerative loops (bias, comparator, reset)
+       and femtoamp leakage at 0 C. The comparator's hold latch has no defined DC
+       state, and where gmin stepping converges it lands on the metastable point.
+       The fallback is kept, since no DC figure depends on that state (OUT agreed
+       to 5 uV in every variant). The runs are in the convergence design notes.
+       At one crossing sample the fallback itself failed (CR-2).
+     - the DC benches' logs at ss_cold, where signoff notes the fallback
+   * - RV-3
+     - The worst calibrated offset, 171 uV over 18 samples, leaves 79 uV, and the
+       quantisation alone takes up to half an LSB.
+     - serious
+     - A 30-sample record a corner outside CI (doc/offset_record.rst).
+       All 90 samples met 250 uV (worst 175.7 uV at ss_cold), but abs(mean) +
+       3 sigma is 272 to 291 uV. The largest term is quantisation (sigma 81 uV
+       of 92 at tt), whose 3 sigma alone is 243 uV, so a finer last step is the
+       mend. It changes the DAC, logic and layout and is open (offset design
+       notes, pending list).
+     - ``make offset-record``, and the offset row at 6 samples a corner in CI
+   * - RV-4
+     - The headroom bench reads the pair's and sinks' saturation voltages by device
+       name inside the core, which stops once the core is extracted.
+     - serious
+     - The headroom deck wires the top out with the core at its top level, so the
+       inner nets keep a name that reaches the extracted core, and reads the
+       saturation voltages from replica devices set to the measured node voltages.
+       On the schematic it gives the earlier figures (197.6 mV at tt, 263.7 at
+       ss_cold, 58.3 at ff_hot).
+     - headroom row with the extracted core at every corner
+   * - RV-5
+     - The core's cascode-bias resistor is rhigh and the Miller capacitor's plates
+       are on Metal5 and TopMetal1, which a layout of MOS PCells and Metal1 to Metal4
+       cannot match.
+     - serious
+     - The rhigh and cmim PCells are drawn, with Metal5 and TopMetal1 at the
+       capacitor only.
+     - lvs check of signoff/core.toml
+   * - RV-6
+     - Swapping the pair's finger order keeps every net, so a layout fault of that
+       kind is never caught.
+     - serious
+     - The planted layout fault moves one bit-5 unit's drain onto the bit-4 line
+       (31 and 17 units against 32 and 16).
+     - the layout [[fault]] of signoff/core.toml, caught by lvs
+   * - RV-10
+     - A sweep with gm one row out of step with ID passes, and at L = 1 um gives
+       n = 1.448 instead of 1.216.
+     - serious
+     - The extraction checks gm against the numerical dID/dVgs (within 5%), and
+       each sweep file's header must name the corner, device, temperature and
+       supply that were asked for.
+     - pytest (tests/test_ekv.py), shifted synthetic and committed sweeps
+   * - RV-11
+     - fT with pi for 2 pi, I_F without n, gm/gds halved or two corners swapped all
+       pass the tests.
+     - minor
+     - Each tabulated column is checked against a synthetic sweep with a closed
+       form.
+     - pytest (tests/test_tables.py)
+   * - RV-12
+     - The sizing script accepts an I_F beyond the sweep (100 on 0.13 um devices,
+       where the sweep ends near 91 for nmos and 63 for pmos).
+     - minor
+     - The script refuses a row outside the I_F range that the sweep reached. The
+       switch rows now ask for I_F 90 (nmos) and 60 (pmos) with unchanged widths.
+     - pytest (tests/test_apply.py), and ``make apply-sizing``, which changes no line
+   * - RV-13
+     - The DAC reference loop, with its own bench and row, hides inside the bias
+       file.
+     - minor
+     - The loop and its slew boost are the block circuits/refloop.spice, placed
+       after the bias in the top, before the offset record was taken. The other
+       style points of this finding (interface tables, documents that open with the
+       design, each figure written once) belong to the datasheet work and are open.
+     - refloop and startup rows
+   * - CR-1
+     - At fast devices, 100 C and 1.08 V (ff_hot_low) the trim step is 0.2935 mV
+       against the 0.28 mV that the offset budget allows. The tail copies the PBIAS
+       diode at a source-drain voltage that follows VDD, so the pair's gm moves
+       about 9% over the supply range at ff_hot while the DAC unit current holds.
+     - serious
+     - Open. A cascode on the tail with a matching cascode on the PBIAS diode is the
+       fix (OTA design notes). The crossing stands on the pending list with its
+       figure.
+     - ``make crossings`` (trim at ff_hot_low)
+   * - CR-2
+     - At ss_passives_fast, mismatch sample 2, the trim bench found no operating
+       point at code 31. Gmin and source stepping failed as at ss_cold, and the
+       transient fallback stopped with "timestep too small", so three mismatch
+       rows were not measured there.
+     - serious
+     - Open. In a hand copy, rshunt=1e11 (10 pS a node) let source stepping
+       converge at every code with the same span and step within 0.03%, with the
+       comparator's hold latch on its metastable point. Adopting it changes every
+       run, so it waits for the next full record.
+     - ``make crossings`` (trim at ss_passives_fast), pending list

@@ -85,6 +85,15 @@ def test_a_missed_row_is_counted():
     assert failures == []
 
 
+def test_a_row_not_measured_is_a_failure():
+    table = crossings.read_table(CASES / "table.md") + [
+        {"Row": "Gain", "Limit": "at least 19.7", "Worst": "", "Unit": "V/V", "Where": "",
+         "Least": "", "Greatest": "", "Status": "not measured"}]
+    text, failures = crossings.document([("Network", "transfer", "ff_hot_low", table, None)])
+    assert failures == ["Gain (transfer at ff_hot_low)"]
+    assert "1 not measured" in text
+
+
 def test_a_run_without_figures_is_a_failure():
     text, failures = crossings.document([("Core", "loop", "ff_hot_low", None, "signoff sim exited 1")])
     assert failures == ["loop at ff_hot_low"]

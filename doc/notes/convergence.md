@@ -51,3 +51,17 @@ only the inverter that stands for the logic's input, and no DC bench reads a sup
 The calibrate and supply benches start from a supply ramp, where the latch state comes from
 the ramp itself, and the SAR logic only reads CMP after a strobe. The extracted core adds
 wiring capacitance and device nodes but no latch.
+
+## A crossing where the fallback failed
+
+At ss_passives_fast (slow devices, 1.08 V, 0 C, fast passives) the trim bench's second
+mismatch sample found no operating point at code 31: every stepping method failed and the
+transient fallback stopped with "timestep too small" (`make crossings`). In hand copies of
+that deck (scratch folder outside the repository) the boost latches were off and the start-up
+latch released at the codes that did converge. With `rshunt=1e11` every code converged by
+source stepping, with span 8.302 mV and step 0.2636 mV, against 8.299 mV and 0.2635 mV from a
+copy with `cshunt=1e-15`, where the fallback succeeded. Source stepping left the comparator's
+hold latch on its metastable point (CMP at 0.53 V), as gmin stepping did at ss_cold. A
+`.nodeset` on the latch, at the top level or inside the comparator, did not change that. The
+option has not been adopted yet, because it would change every run of the offset record and
+the crossings.
