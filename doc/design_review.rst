@@ -174,9 +174,9 @@ the ranges (doc/crossings.rst) added one case of their own (CR-1).
      - Traced to the three blocks with regenerative loops (bias, comparator, reset)
        and femtoamp leakage at 0 C. The comparator's hold latch has no defined DC
        state, and where gmin stepping converges it lands on the metastable point.
-       The fallback is kept, since no DC figure depends on that state (OUT agreed
-       to 5 uV in every variant). The runs are in the convergence design notes.
-       At one crossing sample the fallback itself failed (CR-2).
+       No DC figure depends on that state (OUT agreed to 5 uV in every variant).
+       Where the fallback itself failed (CR-2), rshunt=1e11 let source stepping
+       converge, and every run now sets it (convergence design notes).
      - the DC benches' logs at ss_cold, where signoff notes the fallback
    * - RV-3
      - The worst calibrated offset, 171 uV over 18 samples, leaves 79 uV, and the
@@ -261,8 +261,8 @@ the ranges (doc/crossings.rst) added one case of their own (CR-1).
        transient fallback stopped with "timestep too small", so three mismatch
        rows were not measured there.
      - serious
-     - Open. In a hand copy, rshunt=1e11 (10 pS a node) let source stepping
-       converge at every code with the same span and step within 0.03%, with the
-       comparator's hold latch on its metastable point. Adopting it changes every
-       run, so it waits for the next full record.
+     - rshunt=1e11 (10 pS a node) in both configurations. In hand copies it let
+       source stepping converge at every code, with the same span and step within
+       0.03% of a copy whose fallback succeeded. The whole sign-off run had failed
+       the same way at ss_cold (trim, first sample) before the change.
      - ``make crossings`` (trim at ss_passives_fast), pending list

@@ -5,8 +5,8 @@
 The DC benches (transfer, headroom, psrr and the operating point of the others) failed to
 find an operating point at ss_cold, where the power-down switches and the long rhigh strings
 leave nodes that only a junction's reverse leakage ties to a supply. ngspice's default gmin
-stepping gave up on them. Every run now sets `rshunt=1e12` in the sign-off configuration's
-[spice] options. This adds 1 Tohm from every node to ground, which is 0.3 pA at VREF and far
+stepping gave up on them. Every run then set `rshunt=1e12` in the sign-off configuration's
+[spice] options (1e11 since the crossings, below). This adds 1 Tohm from every node to ground, which is 0.3 pA at VREF and far
 below any current that a bench measures.
 
 ## A .control block that ran the transient twice
@@ -44,8 +44,8 @@ lands on one of the two stable states, and which one depends on solver settings:
 `gmin=1e-13` CMP came out high, with `abstol=1e-13` low. A nodeset on the latch, inside the
 comparator or at the top level, did not move direct Newton to a solution.
 
-We keep the fallback and do not add nodesets, because the DC benches do not depend on that
-state. In every variant the start-up latch of the bias was released (its kick node within
+We first kept the fallback and added no nodesets, because the DC benches do not depend on that
+state (see the next section for the case that changed this). In every variant the start-up latch of the bias was released (its kick node within
 9 uV of ground), RSTN was at VDD, and OUT agreed to 5 uV (0.293686 V at 0 mV in). CMP drives
 only the inverter that stands for the logic's input, and no DC bench reads a supply current.
 The calibrate and supply benches start from a supply ramp, where the latch state comes from
@@ -63,5 +63,14 @@ source stepping, with span 8.302 mV and step 0.2636 mV, against 8.299 mV and 0.2
 copy with `cshunt=1e-15`, where the fallback succeeded. Source stepping left the comparator's
 hold latch on its metastable point (CMP at 0.53 V), as gmin stepping did at ss_cold. A
 `.nodeset` on the latch, at the top level or inside the comparator, did not change that. The
-option has not been adopted yet, because it would change every run of the offset record and
-the crossings.
+whole sign-off run then failed the same way at ss_cold on the trim bench's first mismatch
+sample, where `rshunt=1e11` again converged every code by source stepping (span 8.431 mV,
+DNL 0.135 LSB). Both configurations now set `rshunt=1e11`, 10 pS from every node to ground.
+That is 3 pA at VREF and 12 pA at a node at VDD, a few nanoamps over the whole circuit in
+power-down against the 2 uA limit, and far below the currents that the DC benches compare.
+With it, 31 of the 32 DC runs at ss_cold (trim, transfer, headroom, loop, psrr, pretrim,
+refloop and noise with their samples, `signoff sim ... --corner ss_cold`) converged without
+the fallback, and the last (trim, sample 6) converged through it. The comparator's hold latch
+sits on its metastable point in those runs, which no DC figure reads. The
+offset record and the crossings before this change ran with `rshunt=1e12`. The calibrate
+bench starts from a supply ramp at 0 V, where the option moves only leakage-sized currents.
