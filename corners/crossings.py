@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -66,6 +67,7 @@ def run(bench, corner, out_dir, simulate=True):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", samples,
                "-j", "1", "--out", str(folder)]
     if simulate:
+        shutil.rmtree(folder, ignore_errors=True)
         with open(log, "w") as handle:
             subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
     table = folder / "spec" / "table.md"
@@ -102,7 +104,8 @@ def document(results):
         for row in table:
             where = row.get("Where") or corner
             figure = f"{row['Worst']} {row['Unit']}".strip()
-            rows.append([block, bench, where, row["Row"], figure, row["Limit"], row["Status"]])
+            status = row["Status"].replace(" on the schematic", "")
+            rows.append([block, bench, where, row["Row"], figure, row["Limit"], status])
     results_table = rst_table(["Block", "Bench", "Crossing", "Row", "Figure", "Limit", "Met"], rows)
     missed = [row for row in rows if row[6].startswith("missed")]
     unmeasured = [row for row in rows if row[6] == "not measured" and row[3] != "not measured"]
@@ -124,7 +127,9 @@ core is extracted from its layout, and the other blocks are schematics.
 The runs were made by ``{COMMAND}`` (corners/crossings.py), which runs
 ``signoff sim {CONFIG} BENCH --corner CROSSING --samples N`` for each line (N is 0, or 2
 where rows take samples) and copies the figures and verdicts that signoff printed for each
-row. ``corners/crossings.py --document-only`` writes this page again from the same runs.
+row. Its configuration is of kind models, whose verdicts read "met on the schematic" even
+where the core is extracted, so the table gives them as met or missed.
+``corners/crossings.py --document-only`` writes this page again from the same runs.
 {summary} Every row that was missed or not measured stands in signoff/pending, and the
 design review table gives its cause.
 

@@ -150,7 +150,7 @@ Findings on the first circuit and the drawn core
 
 The landed circuit and the plan for its layout were read again before the core was drawn,
 and the sizing scripts were run on a copy with single slips planted in them. The crossings of
-the ranges (doc/crossings.rst) added one case of their own (CR-1).
+the ranges (Crossings of the ranges) added two cases of their own (CR-1 and CR-2).
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +182,7 @@ the ranges (doc/crossings.rst) added one case of their own (CR-1).
      - The worst calibrated offset, 171 uV over 18 samples, leaves 79 uV, and the
        quantisation alone takes up to half an LSB.
      - serious
-     - A 30-sample record a corner outside CI (doc/offset_record.rst).
+     - A 30-sample record a corner outside CI (Calibrated offset record).
        All 90 samples met 250 uV (worst 175.7 uV at ss_cold), but abs(mean) +
        3 sigma is 272 to 291 uV. The largest term is quantisation (sigma 81 uV
        of 92 at tt), whose 3 sigma alone is 243 uV, so a finer last step is the
@@ -253,7 +253,8 @@ the ranges (doc/crossings.rst) added one case of their own (CR-1).
      - serious
      - Open. A cascode on the tail with a matching cascode on the PBIAS diode is the
        fix (OTA design notes). The crossing stands on the pending list with its
-       figure.
+       figures, and so does the mirror case at ss_cold_high, where the step falls to
+       0.2577 mV on one mismatch sample.
      - ``make crossings`` (trim at ff_hot_low)
    * - CR-2
      - At ss_passives_fast, mismatch sample 2, the trim bench found no operating
@@ -265,4 +266,5 @@ the ranges (doc/crossings.rst) added one case of their own (CR-1).
        source stepping converge at every code, with the same span and step within
        0.03% of a copy whose fallback succeeded. The whole sign-off run had failed
        the same way at ss_cold (trim, first sample) before the change.
-     - ``make crossings`` (trim at ss_passives_fast), pending list
+     - ``make crossings`` (trim at ss_passives_fast), which measured every row
+       after the change

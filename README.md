@@ -44,41 +44,62 @@ device lines from the tables in sizing/tables (see the document Sizing by invers
 ## Results
 
 Every figure below comes from the whole sign-off run that `.ci/run` made on a clean clone of
-commit 7a9f881 (`signoff run signoff/sense.toml`, 13.6 minutes for all of CI on 8 cores). It
-is on the schematic, that is kit devices with estimated wire loads and nothing extracted,
-because nothing is drawn yet. Rows with samples give the worst of their mismatch samples at
-the corners listed.
+commit e114283 with an empty HOME (`signoff run signoff/sense.toml` and `signoff run
+signoff/core.toml`, 24.9 minutes for all of CI on 8 cores). The amplifier core is simulated
+as extracted from its layout (capacitance only), and the other analog blocks as schematics
+with estimated wire loads. Benches without the core (start-up, comparator, switches) are
+schematic only. Where a row has mismatch samples, the column gives the range over them.
 
-| Row | Limit | Worst | Where | Range | Met |
-|---|---|---|---|---|---|
-| Calibrated input offset, whole circuit with the SAR logic | at most 250 uV | 171.1 uV | tt | 11.3 to 171.1 uV, 6 samples at 3 corners | yes |
-| DONE after the start of a 1 us supply ramp | at most 20 us | 15.50 us | ss_cold | 14.50 to 15.50 us | yes |
-| OUT error at 10 mV after calibration, tt | at most 8 mV | 1.51 mV | tt | | yes |
-| OUT error at 10 mV after calibration, every corner | at most 8 mV | 3.11 mV | ff_hot | 1.51 to 3.11 mV | yes |
-| Gain | 19.7 to 20.3 | 19.86 | ff_hot | 19.86 to 19.97, 10 samples at 3 corners | yes |
-| Wake-up to 1% of final, codes 0, 32 and 63 | at most 3 us | 1.63 us | ss_cold | 1.22 to 1.63 us | yes |
-| Loop phase margin, 2 pF on OUT | at least 55 deg | 61.6 deg | ff_hot | 61.6 to 68.6 deg | yes |
-| Input pair headroom, gates at ground | at least 0 mV | 58.3 mV | ff_hot | 58.3 to 263.7 mV | yes |
-| Trim span at the OTA input | at least 8 mV | 8.42 mV | tt | 8.42 to 8.50 mV | yes |
-| Bias settling after a 1 us or 100 us ramp | at most 3 us | 0.76 us | ss_cold, 1 us ramp | 0 to 0.76 us | yes |
-| Active supply current | at most 360 uA | 133.2 uA | tt | | yes |
-| Power-down current, VDD and VREF, logic included | at most 2 uA | 1.19 uA | ff_hot | | yes |
-| Pre-trim offset at mid-scale (reported) | none | 1.95 mV | tt | 0.01 to 1.95 mV, 10 samples at 3 corners | reported |
-| Input-referred noise, 100 Hz to 1 MHz (stretch) | at most 30 uV | 39.1 uV | tt | | no |
-| PSRR at 100 kHz (stretch) | at least 40 dB | 46.8 dB | ss_cold | 46.8 to 54.6 dB | yes |
-| Trim span with mismatch (own row) | at least 8 mV | 8.32 mV | ss_cold | 8.32 to 8.62 mV, 6 samples at 3 corners | yes |
-| Trim step with mismatch (own row) | 0.26 to 0.28 mV | 0.2644 mV | ss_cold | 0.2644 to 0.2749 mV | yes |
-| Mid-scale DNL with mismatch (own row) | at most 0.1 LSB | 0.104 LSB | ss_cold | 0.013 to 0.104 LSB | no |
-| Reference loop overshoot after a 3 mV VREF step (own row) | at most 15% | 0.02% | ss_cold | | yes |
-| Comparator decision time (own row) | at most 100 ns | 7.3 ns | ss_cold | 5.0 to 7.3 ns | yes |
-| Comparator offset with mismatch (own row) | within 4.5 mV | -1.66 mV | tt | -1.66 to 1.32 mV | yes |
-| Comparator static current (own row) | at most 0.5 uA | 0.16 uA | ff_hot | | yes |
-| OPEN delay after the strobe (own row) | 100 to 300 ns | 121 ns | ff_hot | 121 to 248 ns | yes |
-| S_P on resistance (own row) | at most 10 ohm | 7.6 ohm | ss_cold | 6.3 to 7.6 ohm | yes |
+| Row | Limit | tt | ss_cold | ff_hot | View | Met |
+|---|---|---|---|---|---|---|
+| Calibrated input offset, whole circuit with the SAR logic | at most 250 uV | 5.3 to 137.2 | 8.7 to 152.5 | 7.1 to 107.6 | extracted core | yes |
+| DONE after the start of a 1 us supply ramp | at most 20 us | 14.5 | 15.5 | 14.5 | extracted core | yes |
+| OUT error at 10 mV after calibration | at most 8 mV | 1.74 | 1.82 | 3.60 | extracted core | yes |
+| Gain, 10 samples | 19.7 to 20.3 | 19.85 to 19.98 | 19.85 to 19.98 | 19.82 to 19.94 | extracted core | yes |
+| Wake-up to 1% of final, codes 0, 32 and 63 | at most 3 us | 1.27 | 1.70 | 1.14 | extracted core | yes |
+| Loop phase margin, 2 pF on OUT (both configurations) | at least 55 deg | 64.7 | 68.1 | 61.1 | extracted core | yes |
+| Input pair headroom, gates at ground | at least 0 mV | 205.8 | 273.2 | 65.0 | extracted core | yes |
+| Trim span at the OTA input | at least 8 mV | 8.42 | 8.43 | 8.50 | extracted core | yes |
+| Bias settling after a 1 us or 100 us ramp | at most 3 us | 0 to 0.57 | 0 to 0.74 | 0 to 0.58 | schematic | yes |
+| Active supply current | at most 360 uA | 133.0 | | | extracted core | yes |
+| Power-down current, VDD and VREF, logic included | at most 2 uA | | | 1.19 | extracted core | yes |
+| Pre-trim offset at mid-scale, 10 samples (reported) | none | 67 to 1978 uV | 108 to 1940 uV | 192 to 1973 uV | extracted core | reported |
+| Input-referred noise, 100 Hz to 1 MHz (stretch) | at most 30 uV | 39.1 | | | extracted core | no |
+| PSRR at 100 kHz (stretch) | at least 40 dB | 49.5 | 46.3 | 54.1 | extracted core | yes |
+| Trim span with mismatch, 6 samples (own row) | at least 8 mV | 8.23 to 8.48 | 8.22 to 8.49 | 8.34 to 8.51 | extracted core | yes |
+| Trim step with mismatch, 6 samples (own row) | 0.26 to 0.28 mV | 0.2614 to 0.2691 | 0.2611 to 0.2698 | 0.2658 to 0.2710 | extracted core | yes |
+| Mid-scale DNL with mismatch, 6 samples (own row) | at most 0.1 LSB | 0.009 to 0.112 | 0.006 to 0.135 | 0.010 to 0.075 | extracted core | no |
+| Reference loop overshoot after a 3 mV VREF step (own row) | at most 15% | 0.0006 | 0.0004 | 0 | extracted core | yes |
+| Comparator decision time (own row) | at most 100 ns | 5.3 | 7.3 | 5.0 | schematic | yes |
+| Comparator offset with mismatch, 6 samples (own row) | within 4.5 mV | -1.66 to 1.32 | | | schematic | yes |
+| Comparator static current (own row) | at most 0.5 uA | 0.004 | 0.001 | 0.16 | schematic | yes |
+| OPEN delay after the strobe (own row) | 100 to 300 ns | 170 | 248 | 121 | schematic | yes |
+| S_P on resistance (own row) | at most 10 ohm | 6.3 | 7.6 | 6.6 | schematic | yes |
 
-The model, the SAR testbench, the reset test and the logic flow do not exist yet, so their
-rows are not measured. They and the DNL row stand in signoff/pending, and the sign-off run
-ends SIGNOFF OPEN.
+Figures are in the limit's unit. The model, the SAR testbench, the reset test and the logic
+flow do not exist yet, so their rows are not measured. They, the DNL row and the findings of
+the records below stand in signoff/pending, so the run of signoff/sense.toml ends SIGNOFF
+OPEN. The run of signoff/core.toml ends SIGNOFF PASS.
+
+The drawn core is 166.9 um by 91.0 um (15,183 um2, core.area_um2 in the same run) with about
+915 fF of wiring (core.wiring_fF from `signoff run signoff/core.toml --only drc,lvs,pex`). The
+kit's DRC deck finds nothing in it, and LVS matches its 120 devices and 15 ports. The
+project's own rule measurement (`make rules`, in the same CI run) gives 8.93 um as the
+farthest distance from N+ diffusion to a substrate tie against the 20 um of LU.b. The only
+lines wide enough for the wide-line spacing rules are the Miller capacitor's plates on Metal5,
+whose nearest neighbour is more than 0.48 um away (limit 0.24 um, and 1.2 um against 0.6 um
+beside lines over 10 um). No Metal1 neighbour of a line over 0.3 um runs beside it for more
+than 1 um within 0.44 um, and no line on Metal2 to Metal4 or TopMetal2 is wide enough for the
+rules to apply.
+
+Two records run outside CI. The crossings ran on the configuration of the sign-off run, and
+the offset record ran on it before rshunt went from 1e12 to 1e11 (see the convergence design
+notes), which moves only leakage-sized currents in its transient. The calibrated offset over 30 samples a corner (Calibrated offset record) met 250 uV in
+all 90 samples, with the worst at 175.7 uV, but its abs(mean) + 3 sigma is 272 to 291 uV
+because half-LSB quantisation dominates. The document Crossings of the ranges found the trim
+step outside its window at fast, hot and low supply and at slow, cold and high supply, since
+the tail current follows the supply, and the mid-scale DNL above 0.1 LSB on two mismatch
+samples. Both are in signoff/pending and in the design review table, with their causes.
 
 ## Tools
 

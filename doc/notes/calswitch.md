@@ -2,7 +2,7 @@
 
 ## Strobe delay spread
 
-The strobe delay discharges 1 pF through a resistor into an inverter. rhigh was ruled out from the kit's corner parameters, without a run: its sheet resistance runs from 1020 to 1700 ohm over bcs and wcs and falls 2300 ppm/K, so the RC alone would move from 0.56 to 1.47 times its typical value between ff_hot and ss_cold, which leaves almost no room inside 100 to 300 ns. rppd (234 to 286 ohm, 170 ppm/K) was used instead. Its first length (460 um) still gave 215 ns at tt, 313 ns at ss_cold and 154 ns at ff_hot, because the inverter's threshold falls relative to the supply at ss_cold and adds about 20% there. At 355 um (180 kOhm) the delay is 170 ns at tt, 248 ns at ss_cold and 121 ns at ff_hot, and 170 to 227 ns at the crossings of transistors against passives and of temperature against supply. The runs were benches/calswitch.sp by hand with the corner sections of each corner.
+The strobe delay discharges 1 pF through a resistor into an inverter. rhigh was ruled out from the kit's corner parameters, without a run: its sheet resistance runs from 1020 to 1700 ohm over bcs and wcs and falls 2300 ppm/K, so the RC alone would move from 0.56 to 1.47 times its typical value between ff_hot and ss_cold, which leaves almost no room inside 100 to 300 ns. rppd (234 to 286 ohm, 170 ppm/K) was used instead. Its first length (460 um) still gave 215 ns at tt, 313 ns at ss_cold and 154 ns at ff_hot, because the inverter's threshold falls relative to the supply at ss_cold and adds about 20% there. At 355 um (180 kOhm) the delay is 170 ns at tt, 248 ns at ss_cold and 121 ns at ff_hot, and 170 to 227 ns at the crossings of transistors against passives and of temperature against supply. The runs were copies of benches/calswitch.sp with the corner sections of each corner.
 
 ## Sense switch at slow, hot and low supply
 

@@ -3,7 +3,8 @@
 ## The offset record's tail is quantisation
 
 The record of 30 mismatch samples a corner (Calibrated offset record, `make offset-record`)
-met 250 uV in all 90 samples, with the worst at 175.7 uV (ss_cold). Its abs(mean) + 3 sigma
+met 250 uV in all 90 samples, with the worst at 175.7 uV (ss_cold). It ran with
+rshunt=1e12, before the change described in the convergence design notes. Its abs(mean) + 3 sigma
 passes the limit at every corner (291 uV at tt, 272 at ss_cold and 286 at ff_hot), and the
 limit is missed there because the largest term is not Gaussian.
 
