@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from crossings import rst_table
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/sense.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -52,14 +54,6 @@ def run_corner(corner, samples, jobs, out_dir):
         raise RuntimeError(f"{corner}: signoff sim exited {status} with {len(runs)} of {samples} samples, "
                            f"see {log.relative_to(ROOT)}")
     return [read_figures(run / "run.log") for run in runs]
-
-
-def rst_table(header, rows):
-    widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(item).ljust(width) for item, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(item).ljust(width) for item, width in zip(row, widths)).rstrip() for row in rows]
-    return "\n".join(lines + [rule])
 
 
 def document(records, samples):
