@@ -31,12 +31,7 @@ Vprobe inn_ota inn_switch dc 0 ac 1
 .control
 ac dec 40 1k 1g
 let loop_gain = -v(inn_switch) / v(inn_ota)
-let loop_db = db(loop_gain)
-let loop_phase = 180 / pi * cph(loop_gain)
-meas ac crossover when loop_db = 0
-meas ac phase_at find loop_phase at = crossover
-let pm_deg = 180 + phase_at
-let crossover_mhz = crossover / 1e6
+.include benches/measure/phase_margin.inc
 meas ac dc_loop_db find loop_db at = 1k
 print pm_deg crossover_mhz
 .endc

@@ -24,12 +24,5 @@ Xdone_load done_load done vdd_bench 0 sg13g2_inv_1
 * The standard cells as transistors need a tight truncation error at the clock edges.
 .options trtol=1
 .tran 5n {tend}
-.meas tran done_s when v(done)={0.5*vdd} rise=1
-.meas tran supply_active avg i(vsupply) from={tpd-2u} to={tpd-0.1u}
-.meas tran supply_down avg i(vsupply) from={tend-2u} to={tend-0.1u}
-.meas tran reference_down avg i(vreference) from={tend-2u} to={tend-0.1u}
-
-.meas tran active_ua param='abs(supply_active) * 1e6'
-.meas tran pd_ua param='(abs(supply_down) + abs(reference_down)) * 1e6'
-.meas tran logic_done_us param='done_s * 1e6'
+.include benches/measure/supply.inc
 .end

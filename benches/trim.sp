@@ -37,12 +37,7 @@ foreach code 0 31 32 63
 end
 
 * each op makes a new plot, so the four offsets travel as variables
-let lsb = ($offset_0 - $offset_63) / 63
-let span_down = $offset_0 - ($offset_31 + $offset_32) / 2
-let span_up = ($offset_31 + $offset_32) / 2 - $offset_63
-let span_mv = 500 * (span_down + span_up - abs(span_down - span_up))
-let lsb_mv = 1000 * lsb
-let dnl_lsb = abs(($offset_31 - $offset_32) / lsb - 1)
+.include benches/measure/trim.inc
 print span_mv lsb_mv dnl_lsb
 .endc
 .end

@@ -23,25 +23,22 @@ Xrstn_high rstn_high_load rstn_high vdd 0 sg13g2_inv_1
 tran 5n 14u
 let twake = 2u
 
-* last time that each output was outside 1% of its value at the end
-let final = v(out)[length(time) - 1]
-let outside = abs(v(out) - final) gt 0.01 * abs(final)
-let wake_mid_us = (vecmax(outside * time) - twake) * 1e6
-let final = v(out_low)[length(time) - 1]
-let outside = abs(v(out_low) - final) gt 0.01 * abs(final)
-let wake_low_us = (vecmax(outside * time) - twake) * 1e6
-let final = v(out_high)[length(time) - 1]
-let outside = abs(v(out_high) - final) gt 0.01 * abs(final)
-let wake_high_us = (vecmax(outside * time) - twake) * 1e6
+* each output, then the slowest of the three
+let wave = v(out)
+.include benches/measure/settling.inc
+let wake_mid_us = settle_us
+let wave = v(out_low)
+.include benches/measure/settling.inc
+let wake_low_us = settle_us
+let wave = v(out_high)
+.include benches/measure/settling.inc
+let wake_high_us = settle_us
 
-* slowest of the three
-let wake_us = wake_mid_us
-if wake_low_us gt wake_us
-  let wake_us = wake_low_us
-end
-if wake_high_us gt wake_us
-  let wake_us = wake_high_us
-end
+let first = wake_mid_us
+let second = wake_low_us
+let third = wake_high_us
+.include benches/measure/slowest.inc
+let wake_us = slowest
 print wake_mid_us wake_low_us wake_high_us wake_us
 .endc
 .end

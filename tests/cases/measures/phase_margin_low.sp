@@ -1,0 +1,16 @@
+Phase margin: a gain of 1000 with poles at 1 kHz and 300 kHz
+Vin in 0 dc 0 ac 1
+Efirst first 0 in 0 1000
+Rfirst first pole1 1k
+Cfirst pole1 0 159.1549n
+Esecond second 0 pole1 0 1
+Rsecond second pole2 1k
+Csecond pole2 0 530.5165p
+.control
+set num_threads=1
+ac dec 200 1 100meg
+let loop_gain = v(pole2) / v(in)
+.include ../../../benches/measure/phase_margin.inc
+print pm_deg crossover_mhz
+.endc
+.end
