@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 SAR = build/sar
 GDS = build/gds/core.gds
 
-.PHONY: all setup sar sizing charts apply-sizing layout layout-png rules test check signoff calibrate crossings offset-record clean
+.PHONY: all setup sar sizing charts apply-sizing layout layout-png rules test check signoff calibrate crossings offset-record curves datasheet clean
 
 all: sar
 
@@ -77,6 +77,14 @@ crossings: setup all $(GDS)
 
 offset-record: setup all $(GDS)
 	$(PYTHON) corners/offset_record.py
+
+# datasheet: curves from the benches at each corner's nominal sample, and the table of
+# figures from the last whole sign-off run in build/signoff (RUN names it in the text)
+curves: setup all $(GDS)
+	$(PYTHON) doc/curves.py
+
+datasheet: setup
+	$(PYTHON) doc/datasheet.py "$(RUN)"
 
 # latch-up tie distance and wide-line spacing of the drawn core
 rules: setup $(GDS)
