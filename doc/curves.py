@@ -27,9 +27,11 @@ EXTRA = {
 }
 
 
-def simulate(bench, corners, jobs):
+def simulate(bench, corners, jobs, replot=False):
     """Run the bench through signoff, then again with the curve lines; return each corner's columns."""
     folder = RUNS / bench
+    if replot:
+        return {corner: columns(folder / "spec" / bench / corner / "curve.txt") for corner in corners}
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0",
                "--out", str(folder), "-j", str(jobs)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -93,6 +95,7 @@ def wakeup(curves):
         axis.plot(microseconds, middle, color=COLOURS[corner], label=f"{corner}, code 32")
         axis.plot(microseconds, low, color=COLOURS[corner], linestyle="--", linewidth=0.8)
         axis.plot(microseconds, high, color=COLOURS[corner], linestyle=":", linewidth=0.8)
+    axis.set_xlim(1.5, 6)
     axis.set_xlabel("time (us), PD falls at 2 us")
     axis.set_ylabel("OUT (V), 10 mV in")
     axis.set_title("Wake-up at codes 32 (solid), 0 (dashed) and 63 (dotted)", fontsize=9)
@@ -170,16 +173,17 @@ def main():
     parser.add_argument("--transistor-offsets", default="doc/offset_record.csv")
     parser.add_argument("--model-offsets", default="doc/model_record.csv")
     parser.add_argument("--only", nargs="*", help="transfer wakeup loop calibrate offset")
+    parser.add_argument("--replot", action="store_true", help="draw again from the last runs in build/curves")
     args = parser.parse_args()
     chosen = set(args.only or ("transfer", "wakeup", "loop", "calibrate", "offset"))
     if "transfer" in chosen:
-        transfer(simulate("transfer", CORNERS, args.jobs))
+        transfer(simulate("transfer", CORNERS, args.jobs, args.replot))
     if "wakeup" in chosen:
-        wakeup(simulate("wakeup", CORNERS, args.jobs))
+        wakeup(simulate("wakeup", CORNERS, args.jobs, args.replot))
     if "loop" in chosen:
-        loop(simulate("loop", CORNERS, args.jobs))
+        loop(simulate("loop", CORNERS, args.jobs, args.replot))
     if "calibrate" in chosen:
-        calibration(simulate("calibrate", ("tt",), args.jobs))
+        calibration(simulate("calibrate", ("tt",), args.jobs, args.replot))
     if "offset" in chosen:
         offsets(ROOT / args.transistor_offsets, ROOT / args.model_offsets)
 
