@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 SAR = build/sar
 GDS = build/gds/core.gds
 
-.PHONY: all setup sar sizing charts apply-sizing layout layout-png rules test check signoff calibrate crossings offset-record clean
+.PHONY: all setup sar sizing charts apply-sizing layout layout-png rules test check signoff calibrate crossings offset-record flow clean
 
 all: sar
 
@@ -77,6 +77,10 @@ crossings: setup all $(GDS)
 
 offset-record: setup all $(GDS)
 	$(PYTHON) corners/offset_record.py
+
+# SAR logic through the stock OpenROAD flow into build/flow, with its slack and violations
+flow:
+	sh flow/run.sh
 
 # latch-up tie distance and wide-line spacing of the drawn core
 rules: setup $(GDS)

@@ -76,8 +76,9 @@ schematic only. Where a row has mismatch samples, the column gives the range ove
 | OPEN delay after the strobe (own row) | 100 to 300 ns | 170 | 248 | 121 | schematic | yes |
 | S_P on resistance (own row) | at most 10 ohm | 6.3 | 7.6 | 6.6 | schematic | yes |
 
-Figures are in the limit's unit. The model, the SAR testbench, the reset test and the logic
-flow do not exist yet, so their rows are not measured. They, the DNL row and the findings of
+Figures are in the limit's unit. The model, the SAR testbench and the reset test do not
+exist yet, and the logic flow (`make flow`) is not in the sign-off configuration yet, so
+their rows are not measured. They, the DNL row and the findings of
 the records below stand in signoff/pending, so the run of signoff/sense.toml ends SIGNOFF
 OPEN. The run of signoff/core.toml ends SIGNOFF PASS.
 
@@ -109,7 +110,9 @@ signoff/pending, which the sign-off run prints. It also needs ngspice 45 with th
 SG13G2 PDK under PDK_ROOT, KLayout with the PDK's PCells, Verilator and Yosys with
 read_slang, all of which the machine provides, and Python 3 with the packages in
 requirements.txt (the klayout module among them), which `make setup` installs into .venv.
-The sign-off command runs the kit's DRC deck, Magic and netgen for the drawn core.
+The sign-off command runs the kit's DRC deck, Magic and netgen for the drawn core. The
+logic flow needs OpenROAD-flow-scripts under FLOW_HOME (/opt/orfs/flow by default) with
+OpenROAD and Yosys on the PATH.
 
 ## Running
 
@@ -130,6 +133,7 @@ and calls `make check`. Other targets:
 | `make signoff` | Both sign-off runs (signoff/sense.toml and signoff/core.toml) alone |
 | `make layout` | Draws build/gds/core.gds |
 | `make layout-png` | Draws doc/core_layout.png from the GDS |
+| `make flow` | The SAR logic through the stock OpenROAD flow into build/flow, printing its worst slack and violations (see the document Logic flow of the SAR calibration) |
 | `make rules` | The project's own measurement of the kit rules LU.b and wide-line spacing on the core |
 | `make crossings` | Each block's shortest bench at the crossings of the ranges, into doc/crossings.rst (outside CI) |
 | `make offset-record` | The calibrated offset over 30 mismatch samples a corner, into doc/offset_record.rst (outside CI) |
