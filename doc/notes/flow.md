@@ -68,8 +68,9 @@ add, and its leakage has not been simulated.
 
 ## Results
 
-The last run of `make flow`, from the project's root with HOME unset, took 80 s of wall time
-on the shared machine (earlier runs took 70 to 74 s) and printed:
+The last run was `sh flow/run.sh` in a fresh clone, with an empty HOME and no variables set
+but PATH. It took 75 s of wall time on the shared machine (other runs, `make flow` among
+them, took 70 to 80 s) and printed:
 
 | Figure | slow | fast | Printed |
 |---|---|---|---|
