@@ -1,7 +1,6 @@
 # Hand-placed cells at the clock input
-# CLK and CMPCLK are kept to the middle of the west edge, and the cells that CLK enters sit
-# in the two rows beside them at the core's west end. A gap after clock_stop is left for
-# the inverter between it and clock_gate.
+# CLK and CMPCLK are kept to the middle of the west edge, and the three kit cells of the RTL
+# sit in the two rows beside them at the core's west end.
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
 set rows [$block getRows]
@@ -17,7 +16,7 @@ proc place_in_row {name row x_um} {
 set upper [lindex $rows $middle]
 set lower [lindex $rows [expr {$middle - 1}]]
 place_in_row clock_stop $upper 0.0
-place_in_row clock_gate $upper 3.84
+place_in_row clock_gate $upper 1.92
 place_in_row strobe $lower 0.0
 
 # Pins

@@ -57,8 +57,8 @@ leaky cells as the gate netlist for ngspice.
 
 The die is 97.92 um by 98.28 um with a core of 62.4 um by 60.48 um (16 rows), and the cells
 take 1016 um2 of it (27%). The three kit cells of the RTL are kept as dont_touch and placed
-as FIRM at the core's west end by flow/hand_place.tcl. clock_stop and clock_gate sit in the
-ninth row with a gap for the inverter between them, strobe sits in the row below, and CLK and
+as FIRM at the core's west end by flow/hand_place.tcl. clock_stop and clock_gate sit side by
+side in the ninth row, strobe sits in the row below, and CLK and
 CMPCLK are pinned on Metal3 on the west edge at the height of those rows. CLK reaches
 clock_stop and strobe alone, and strobe drives CMPCLK directly.
 
@@ -69,19 +69,19 @@ add, and its leakage has not been simulated.
 ## Results
 
 The last run was `sh flow/run.sh` in a fresh clone, with an empty HOME and no variables set
-but PATH. It took 75 s of wall time on the shared machine (other runs, `make flow` among
+but PATH. It took WALL s of wall time on the shared machine (other runs, `make flow` among
 them, took 70 to 80 s) and printed:
 
 | Figure | slow | fast | Printed |
 |---|---|---|---|
-| Setup slack (ns) | 399.2977 | 399.4806 | 399.2977 |
-| Hold slack (ns) | 0.4092 | 0.1381 | 0.1381 |
+| Setup slack (ns) | 399.2794 | 399.4723 | 399.2794 |
+| Hold slack (ns) | 0.4105 | 0.1385 | 0.1385 |
 | Violations | | | 0 |
 
 The setup figure is the CMP path, which has the half-cycle from CMPCLK rising to the next
 CLK edge less the 100 ns decision budget. The hold figure is a register-to-register path at
-the fast corner (DONE back to its own D input). The detailed router found 43 violations in its
-first iteration and none after the second. The antenna check and the slew, capacitance and
+the fast corner (DONE back to its own D input). The detailed router found 27 violations in its
+first iteration and none after the fourth. The antenna check and the slew, capacitance and
 fanout checks found none. The routed netlist has 72 cells with 10 flip-flops, and
 repeated runs gave the same figures.
 
