@@ -69,7 +69,7 @@ add, and its leakage has not been simulated.
 ## Results
 
 The last run was `sh flow/run.sh` in a fresh clone, with an empty HOME and no variables set
-but PATH. It took WALL s of wall time on the shared machine (other runs, `make flow` among
+but PATH. It took 70 s of wall time on the shared machine (other runs, `make flow` among
 them, took 70 to 80 s) and printed:
 
 | Figure | slow | fast | Printed |
