@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 SAR = build/sar
 GDS = build/gds/core.gds
 
-.PHONY: all setup sar sizing charts apply-sizing layout layout-png rules test check signoff calibrate crossings offset-record curves datasheet clean
+.PHONY: all setup sar sizing charts apply-sizing resnet layout layout-png rules test check signoff calibrate crossings offset-record curves datasheet flow clean
 
 all: sar
 
@@ -85,6 +85,10 @@ curves: setup all $(GDS)
 
 datasheet: setup
 	$(PYTHON) doc/datasheet.py "$(RUN)"
+
+# SAR logic through the stock OpenROAD flow into build/flow, with its slack and violations
+flow:
+	sh flow/run.sh
 
 # latch-up tie distance and wide-line spacing of the drawn core
 rules: setup $(GDS)
