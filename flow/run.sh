@@ -83,6 +83,6 @@ for count in "$drc" "$antenna" "$slew" "$capacitance" "$fanout"; do
     esac
 done
 
-echo "flow.setup_slack_ns = $setup"
-echo "flow.hold_slack_ns = $hold"
-echo "flow.violations = $((drc + antenna + slew + capacitance + fanout))"
+echo "setup_slack_ns = $setup"
+echo "hold_slack_ns = $hold"
+echo "violations = $((drc + antenna + slew + capacitance + fanout))"
