@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 SAR = build/sar
 GDS = build/gds/core.gds
 
-.PHONY: all setup sar sizing charts apply-sizing layout layout-png rules test check signoff calibrate crossings offset-record clean
+.PHONY: all setup sar sizing charts apply-sizing layout layout-png rules test check signoff calibrate crossings offset-record model-record clean
 
 all: sar
 
@@ -77,6 +77,16 @@ crossings: setup all $(GDS)
 
 offset-record: setup all $(GDS)
 	$(PYTHON) corners/offset_record.py
+
+# the calibrated offset of the real-number model with the RTL over 100 draws a corner, each
+# corner on its own nominal parameters
+MODEL_PARAMS_TT ?= tests/cases/sar/nominal.params
+MODEL_PARAMS_SS_COLD ?= tests/cases/sar/nominal.params
+MODEL_PARAMS_FF_HOT ?= tests/cases/sar/nominal.params
+
+model-record: setup
+	$(PYTHON) model/record.py --params tt=$(MODEL_PARAMS_TT) --params ss_cold=$(MODEL_PARAMS_SS_COLD) \
+		--params ff_hot=$(MODEL_PARAMS_FF_HOT)
 
 # latch-up tie distance and wide-line spacing of the drawn core
 rules: setup $(GDS)

@@ -133,4 +133,5 @@ and calls `make check`. Other targets:
 | `make rules` | The project's own measurement of the kit rules LU.b and wide-line spacing on the core |
 | `make crossings` | Each block's shortest bench at the crossings of the ranges, into doc/crossings.rst (outside CI) |
 | `make offset-record` | The calibrated offset over 30 mismatch samples a corner, into doc/offset_record.rst (outside CI) |
+| `make model-record` | The real-number model's calibrated offset with the RTL over 100 draws a corner, into doc/model_record.rst (outside CI) |
 | `make sizing`, `make charts`, `make apply-sizing` | Device sweeps and EKV tables, their charts, and W from the tables into the netlists |
