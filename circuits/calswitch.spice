@@ -28,7 +28,7 @@ XMS_G3 R3A ground_on VSS VSS sg13_lv_nmos w=4u l=0.13u $ S_G, 200 ohm, equal on 
 * delay between 100 ns (comparator decision) and 300 ns.
 XMdelay_p X CMPCLK VDD VDD sg13_lv_pmos w=1u l=0.13u $ recharges 1 pF in a few ns [size delay_p]
 XMdelay_n X CMPCLK delay_r VSS sg13_lv_nmos w=1u l=0.13u $ on-resistance far below the delay resistor [size delay_n]
-XRdelay delay_r VSS VSS rppd w=0.5u l=355u $ 180 kOhm, 170 ns with 1 pF at tt
+XRdelay delay_r VSS VSS rppd w=0.5u l=355u $ 180 kOhm, with the 1 pF below
 XCdelay X VSS cap_cmim w=26u l=26u $ 1 pF, keeps the resistor short
 XMstrobed_n strobed X VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ minimum logic [size logic_n]
 XMstrobed_p strobed X VDD VDD sg13_lv_pmos w=1u l=0.13u $ minimum logic, twice the nmos [size logic_p]

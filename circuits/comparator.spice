@@ -7,7 +7,7 @@ XMckn clkb CLK VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMckp clkb CLK VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * Input isolation. The tail's rise kicks about 50 fC into each gate, and INP (2 pF behind
-* the OTA) and INN (10 ohm VREF) would take it differently, which showed as a 10 mV offset.
+* the OTA) and INN (10 ohm VREF) would take it differently, as an input offset.
 * Each gate gets its own 0.5 pF behind 28 kohm, so the kick is common mode at the decision.
 XRinp INP inp_gate VSS rhigh w=0.5u l=10u
 XRinn INN inn_gate VSS rhigh w=0.5u l=10u

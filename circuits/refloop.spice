@@ -52,8 +52,8 @@ XMpc dc dc VDD VDD sg13_lv_pmos w=1u l=5u $ pole near 8 MHz [size loop_pdiode]
 XMpo PDAC dc VDD VDD sg13_lv_pmos w=1u l=5u $ same as loop_pdiode [size loop_source]
 
 * PDAC slew boost. A 2 um PMOS settles far faster than ru, so it senses PDAC itself. The
-* latch turns the boost off some 40 ns after the threshold, and PDAC passes its final value by
-* about 14 mV at tt before the loop pulls it back.
+* latch turns the boost off shortly after the threshold, and PDAC passes its final value a
+* little before the loop pulls it back.
 XMds zz1 PDAC VDD VDD sg13_lv_pmos w=3.6u l=2u $ 0.74 uA at the settled PDAC, so the threshold sits near 80% of the final unit current [size dboost_sense]
 XMds_cut zz PD zz1 VDD sg13_lv_pmos w=0.3u l=0.13u
 XMdt zz ng nzt VSS sg13_lv_nmos w=0.15u l=4u $ 0.6 uA threshold [size dboost_ref]
