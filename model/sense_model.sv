@@ -28,10 +28,11 @@ module sense_model (
     real ratio_n      = 20.0;      // R2 / R1 with S_N, normal mode
     real ratio_cal_p  = 19.6;      // R4 / R3 with S_G, calibration
     real ratio_cal_n  = 19.6;      // R2 / R1 with S_G, calibration
-    real gain_ota     = 5000.0;
+    real gain_ota     = 5000.0;    // large-signal, OUT 0.3 V to 0.7 V near mid-scale
     real offset_v     = 4.3e-3;    // at the OTA input, code 0, HALF low
     real weight_v [6] = '{0.27e-3, 0.54e-3, 1.08e-3, 2.16e-3, 4.32e-3, 8.64e-3};
-    real weight_half_v = 0.135e-3;
+    real weight_half_v = -0.135e-3;  // HALF steers into OUTL and raises OUT, against the bits
+    real tap_offset_v = 0.0;       // network at the OTA input, normal mode (tap leakage)
     real bandwidth_hz = 1.0e6;     // closed loop, -3 dB
     real slew_v_per_s = 2.0e6;
     real wake_delay_s = 0.3e-6;
@@ -100,7 +101,7 @@ module sense_model (
             if (CAL)
                 target = closed_loop(0.0, 0.0, VREF, ratio_cal_p, ratio_cal_n, vres);
             else
-                target = closed_loop(SENSEP, SENSEN, VREF, ratio_p, ratio_n, vres);
+                target = closed_loop(SENSEP, SENSEN, VREF, ratio_p, ratio_n, vres + tap_offset_v);
             tau = since_wake < wake_delay_s + 4.6 * wake_tau_s ? wake_tau_s
                 : 1.0 / (2.0 * PI * bandwidth_hz);
         end
@@ -124,7 +125,8 @@ module sense_model (
 
     // Parameter file
     // One "name = value" a line. An unknown name stops the run, so that a misspelt
-    // parameter never leaves its default in place.
+    // parameter never leaves its default in place. The names are compared in an if chain,
+    // because Icarus matches a case on a string variable wrongly and without an error.
     task automatic load(input string path);
         int file, count;
         string name;
@@ -134,32 +136,31 @@ module sense_model (
         while (!$feof(file)) begin
             count = $fscanf(file, "%s = %f\n", name, value);
             if (count != 2) $fatal(1, "sense_model: unreadable line in %s", path);
-            case (name)
-                "ratio_p":       ratio_p = value;
-                "ratio_n":       ratio_n = value;
-                "ratio_cal_p":   ratio_cal_p = value;
-                "ratio_cal_n":   ratio_cal_n = value;
-                "gain_ota":      gain_ota = value;
-                "offset_v":      offset_v = value;
-                "weight0_v":     weight_v[0] = value;
-                "weight1_v":     weight_v[1] = value;
-                "weight2_v":     weight_v[2] = value;
-                "weight3_v":     weight_v[3] = value;
-                "weight4_v":     weight_v[4] = value;
-                "weight5_v":     weight_v[5] = value;
-                "weight_half_v": weight_half_v = value;
-                "bandwidth_hz":  bandwidth_hz = value;
-                "slew_v_per_s":  slew_v_per_s = value;
-                "wake_delay_s":  wake_delay_s = value;
-                "wake_tau_s":    wake_tau_s = value;
-                "swing_low_v":   swing_low_v = value;
-                "swing_high_v":  swing_high_v = value;
-                "pd_tau_s":      pd_tau_s = value;
-                "open_delay_s":  open_delay_s = value;
-                "cmp_offset_v":  cmp_offset_v = value;
-                "cmp_delay_s":   cmp_delay_s = value;
-                default: $fatal(1, "sense_model: unknown parameter %s in %s", name, path);
-            endcase
+            if (name == "ratio_p") ratio_p = value;
+            else if (name == "ratio_n") ratio_n = value;
+            else if (name == "ratio_cal_p") ratio_cal_p = value;
+            else if (name == "ratio_cal_n") ratio_cal_n = value;
+            else if (name == "gain_ota") gain_ota = value;
+            else if (name == "offset_v") offset_v = value;
+            else if (name == "weight0_v") weight_v[0] = value;
+            else if (name == "weight1_v") weight_v[1] = value;
+            else if (name == "weight2_v") weight_v[2] = value;
+            else if (name == "weight3_v") weight_v[3] = value;
+            else if (name == "weight4_v") weight_v[4] = value;
+            else if (name == "weight5_v") weight_v[5] = value;
+            else if (name == "weight_half_v") weight_half_v = value;
+            else if (name == "tap_offset_v") tap_offset_v = value;
+            else if (name == "bandwidth_hz") bandwidth_hz = value;
+            else if (name == "slew_v_per_s") slew_v_per_s = value;
+            else if (name == "wake_delay_s") wake_delay_s = value;
+            else if (name == "wake_tau_s") wake_tau_s = value;
+            else if (name == "swing_low_v") swing_low_v = value;
+            else if (name == "swing_high_v") swing_high_v = value;
+            else if (name == "pd_tau_s") pd_tau_s = value;
+            else if (name == "open_delay_s") open_delay_s = value;
+            else if (name == "cmp_offset_v") cmp_offset_v = value;
+            else if (name == "cmp_delay_s") cmp_delay_s = value;
+            else $fatal(1, "sense_model: unknown parameter %s in %s", name, path);
         end
         $fclose(file);
     endtask
