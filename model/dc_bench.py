@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -456,6 +457,11 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    # ngspice and Icarus as children, the arithmetic as this process
+    cpu = sum(usage.ru_utime + usage.ru_stime
+              for usage in (resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)))
+    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":
