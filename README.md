@@ -36,6 +36,7 @@ and the amplifier runs in short bursts between power-down intervals.
 | Network | circuits/resnet.spice | rhigh units, 20 a long arm, 0.2 pF MIM across R2 and R4 (written by circuits/resnet.py) |
 | Analog top | circuits/sense_afe.spice | The blocks wired together |
 | SAR logic | rtl/sar_cal.sv | The calibration search, 10 flip-flops and the kit clock gate |
+| Model | model/sense_model.sv | Real-number SystemVerilog model, whose parameters model/dc_bench.py measures on the transistors and whose DC transfer it compares with theirs (see the model design notes) |
 
 Every transistor is sized by its inversion level. sizing/ sweeps the kit's devices at the
 three corners, extracts the EKV slope factor and current factor, and writes W into the marked
@@ -106,8 +107,8 @@ samples. Both are in signoff/pending and in the design review table, with their 
 The project needs the `signoff` command, which is the project's sign-off. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. Rows not met yet are listed in
 signoff/pending, which the sign-off run prints. It also needs ngspice 45 with the IHP
-SG13G2 PDK under PDK_ROOT, KLayout with the PDK's PCells, Verilator and Yosys with
-read_slang, all of which the machine provides, and Python 3 with the packages in
+SG13G2 PDK under PDK_ROOT, KLayout with the PDK's PCells, Verilator, Icarus Verilog 13 and
+Yosys with read_slang, all of which the machine provides, and Python 3 with the packages in
 requirements.txt (the klayout module among them), which `make setup` installs into .venv.
 The sign-off command runs the kit's DRC deck, Magic and netgen for the drawn core.
 
