@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 SAR = build/sar
 GDS = build/gds/core.gds
 
-.PHONY: all setup sar sizing charts apply-sizing resnet layout layout-png rules test check signoff calibrate crossings offset-record model-record curves datasheet flow clean
+.PHONY: all setup sar sizing charts apply-sizing resnet layout layout-png rules test check signoff calibrate crossings offset-record model-params model-record curves datasheet flow clean
 
 all: sar
 
@@ -90,11 +90,14 @@ datasheet: setup
 flow:
 	sh flow/run.sh
 
-# the calibrated offset of the real-number model with the RTL over 100 draws a corner, each
-# corner on its own nominal parameters
-MODEL_PARAMS_TT ?= tests/cases/sar/nominal.params
-MODEL_PARAMS_SS_COLD ?= tests/cases/sar/nominal.params
-MODEL_PARAMS_FF_HOT ?= tests/cases/sar/nominal.params
+# the model's parameters at each corner's nominal sample, and the calibrated offset of the
+# model with the RTL over 100 draws a corner on them
+model-params: setup all $(GDS)
+	$(PYTHON) model/nominal_params.py
+
+MODEL_PARAMS_TT ?= model/params/tt.params
+MODEL_PARAMS_SS_COLD ?= model/params/ss_cold.params
+MODEL_PARAMS_FF_HOT ?= model/params/ff_hot.params
 
 model-record: setup
 	$(PYTHON) model/record.py --params tt=$(MODEL_PARAMS_TT) --params ss_cold=$(MODEL_PARAMS_SS_COLD) \

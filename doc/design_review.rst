@@ -33,8 +33,10 @@ Findings of the first round
      - serious
      - The comparator fires at mid-cycle and the open-loop phase ends 150 ns later,
        so OUT is back near VREF before the next trial code.
-     - calibrate at ss_cold (offset row). The SAR testbench with the reset error in
-       its model is later work (sar_bench row, pending).
+     - calibrate at ss_cold (offset row), and the SAR testbench (sar_bench row), which
+       checks the sign of OUT - VREF at every strobe against the trial code's residual.
+       With a 0.3 MHz loop in the model (tests/cases/sar/narrow_loop.params) that check
+       fails, so it sees an error of this kind.
    * - DR-3
      - A DNL of 0.5 LSB at the mid-scale carry leaves up to 1 LSB of residual.
      - serious
@@ -65,21 +67,23 @@ Findings of the first round
      - The reset only clears the logic (trip between 0.6 and 0.9 V), and PD is held
        high until VDD is valid on ramps slower than 1 us.
      - startup bench at 1 us and 100 us ramps, printing the reset's release
-       (startup row). The 100 us calibration with PD held is a later recorded run.
+       (startup row). The 100 us calibration with PD held is in the records outside
+       CI (Whole-circuit records).
    * - DR-8
      - A PD pulse shorter than a clock cycle corrupts the MSB and the logic keeps it.
      - serious
      - PD sets an asynchronous abort flag and the search restarts when PD falls.
-     - the co-simulation check of the logic in tests. The SAR testbench with PD
-       pulses in every phase and a whole-circuit run with a 300 ns pulse are later
-       work.
+     - the SAR testbench with PD pulses from a few ns to several cycles in every phase
+       (sar_bench row), and the planted logic fault that leaves PD out of the
+       synchroniser's clear, which it catches. The whole-circuit run with a 300 ns
+       pulse is in the records outside CI (Whole-circuit records).
    * - DR-9
      - The offset budget left out the 21/20 factor and had no margin, and reltol
        1e-3 resolves only 15 uV.
      - serious
      - Budget at the sense input, LSB at most 0.28 mV, reltol 1e-4 in every run.
-     - offset row (calibrate, 6 samples a corner). The 100-sample statistic on the
-       model is later work.
+     - offset row (calibrate, 6 samples a corner), and the 100-draw record on the
+       model (``make model-record``, Model offset record).
    * - DR-10
      - A 10 um NMOS load falls out of saturation when hot.
      - minor
@@ -214,6 +218,35 @@ the ranges (Crossings of the ranges) added two cases of their own (CR-1 and CR-2
      - The planted layout fault moves one bit-5 unit's drain onto the bit-4 line
        (31 and 17 units against 32 and 16).
      - the layout [[fault]] of signoff/core.toml, caught by lvs
+   * - RV-7
+     - The kit draws each device's mismatch in the order the devices are expanded, so
+       the same seed in another deck is another sample. A model whose offset came from
+       an OTA deck would be compared with an unrelated sample of the front end, about
+       1 mV apart at the OTA input.
+     - serious
+     - The model bench runs one ngspice session over one front end and changes only
+       sources, switch levels and codes. Every parameter and the DC comparison come
+       from that session, and the offset at code 0 is measured at its start and again
+       at its end and printed both ways. The bench stops if the two differ.
+     - model_dc row, 3 samples at every corner
+   * - RV-8
+     - A DAC group one unit short keeps the span and the step, so it moves no figure
+       of the model.
+     - minor
+     - The planted circuit fault that moves the model is the feedback arm generated
+       with 19 units (tests/faults/feedback_arm_one_unit_short.patch), which changes
+       the network ratio and the gain.
+     - the gain row under that [[fault]] in signoff/sense.toml
+   * - RV-9
+     - The model bench could repeat the wakeup bench's three front ends at nine
+       samples, the datasheet could copy a column that calls every whole-circuit row
+       schematic, and the rule script needs the klayout package.
+     - minor
+     - The model bench runs one front end with DC points, one AC run and one short
+       transient, and prints its own CPU time (cpu_s). doc/datasheet.py takes each
+       row's source from the netlist of each run (extracted core or schematic).
+       requirements.txt carries klayout.
+     - the model bench's CPU time in CI, and ``make datasheet``
    * - RV-10
      - A sweep with gm one row out of step with ID passes, and at L = 1 um gives
        n = 1.448 instead of 1.216.
@@ -238,13 +271,14 @@ the ranges (Crossings of the ranges) added two cases of their own (CR-1 and CR-2
      - pytest (tests/test_apply.py), and ``make apply-sizing``, which changes no line
    * - RV-13
      - The DAC reference loop, with its own bench and row, hides inside the bias
-       file.
+       file, no block has an interface table, documents open with a list of failures,
+       and simulated figures are repeated in netlist comments.
      - minor
      - The loop and its slew boost are the block circuits/refloop.spice, placed
-       after the bias in the top, before the offset record was taken. The other
-       style points of this finding (interface tables, documents that open with the
-       design, each figure written once) belong to the datasheet work and are open.
-     - refloop and startup rows
+       after the bias in the top. The datasheet opens with the design and has an
+       interface table for every block, and the netlist comments that quoted simulated
+       figures now give only the reason, the figure staying in the design notes.
+     - refloop and startup rows, and the datasheet (Current-sense front end)
    * - CR-1
      - At fast devices, 100 C and 1.08 V (ff_hot_low) the trim step is 0.2935 mV
        against the 0.28 mV that the offset budget allows. The tail copies the PBIAS
@@ -268,3 +302,33 @@ the ranges (Crossings of the ranges) added two cases of their own (CR-1 and CR-2
        the same way at ss_cold (trim, first sample) before the change.
      - ``make crossings`` (trim at ss_passives_fast), which measured every row
        after the change
+
+Findings of the logic's verification
+------------------------------------
+
+The SAR testbench around the model (SAR testbench design notes) and the model bench found
+these. The model's own slips (the half cell's sign, and the parameter file that Icarus read
+wrongly) are in the model and testbench design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LV-1
+     - When PD falls, the search starts at once, so the MSB is strobed 2.0 to 2.5 us
+       later (2.0 us when PD falls while CLK is high, because that edge passes the
+       clock stop and sets the first synchroniser stage). The wake-up row allows 3 us.
+       With a model that settles in about 2.4 us (tests/cases/sar/slow_wake.params)
+       three cases decide bit 5 wrongly and end 2 to 4 codes low.
+     - minor
+     - Open. The measured wake-up is below 2 us at every corner, so the margin is
+       there today, but it is thin. A third synchroniser cycle after PD falls would
+       give a full microsecond more. It changes the logic and DONE by one cycle and is
+       not made.
+     - the whole-circuit run with a 300 ns PD pulse at ss_cold (Whole-circuit records),
+       and the SAR testbench with the slow_wake parameters, run by hand

@@ -76,11 +76,13 @@ def read_params(path):
     """The model's parameter file, one "name = value" a line."""
     params = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
         match = PARAM_LINE.match(line.strip())
         if not match:
             raise ValueError(f"{path}:{number}: unreadable line")
         params[match[1]] = float(match[2])
-    for name in [f"weight{bit}_v" for bit in range(6)] + ["weight_half_v", "cmp_offset_v"]:
+    for name in [f"weight{bit}_v" for bit in range(6)] + ["weight_half_v"]:
         if name not in params:
             raise ValueError(f"{path}: no {name}")
     return params
@@ -101,7 +103,8 @@ def make_draws(params, spreads, count, seed):
         half = params["weight_half_v"] * scale * (1.0 + spreads["unit_rel"] / math.sqrt(2.0)
                                                   * generator.gauss(0.0, 1.0))
         pretrim = spreads["pretrim_v"] * generator.gauss(0.0, 1.0)
-        comparator = params["cmp_offset_v"] + spreads["comparator_v"] * generator.gauss(0.0, 1.0)
+        # the model bench measures no comparator offset, so its mean is the model's default of 0
+        comparator = params.get("cmp_offset_v", 0.0) + spreads["comparator_v"] * generator.gauss(0.0, 1.0)
         draws.append([index, pretrim + weights[5], *weights, half, comparator])
     return draws
 

@@ -124,18 +124,20 @@ module sense_model (
     end
 
     // Parameter file
-    // One "name = value" a line. An unknown name stops the run, so that a misspelt
-    // parameter never leaves its default in place. The names are compared in an if chain,
-    // because Icarus matches a case on a string variable wrongly and without an error.
+    // One "name = value" a line, and lines starting with # are comments. An unknown name
+    // stops the run, so that a misspelt parameter never leaves its default in place. The
+    // names are compared in an if chain, because Icarus matches a case on a string variable
+    // wrongly and without an error.
     task automatic load(input string path);
         int file, count;
-        string name;
+        string line, name;
         real value;
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "sense_model: cannot open %s", path);
-        while (!$feof(file)) begin
-            count = $fscanf(file, "%s = %f\n", name, value);
-            if (count != 2) $fatal(1, "sense_model: unreadable line in %s", path);
+        while ($fgets(line, file)) begin
+            if (line.len() < 2 || line[0] == "#") continue;
+            count = $sscanf(line, "%s = %f", name, value);
+            if (count != 2) $fatal(1, "sense_model: unreadable line in %s: %s", path, line);
             if (name == "ratio_p") ratio_p = value;
             else if (name == "ratio_n") ratio_n = value;
             else if (name == "ratio_cal_p") ratio_cal_p = value;

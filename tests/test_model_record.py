@@ -60,7 +60,7 @@ def test_parameter_file_is_read_and_checked(tmp_path):
     params = record.read_params(NOMINAL)
     assert params["weight5_v"] == pytest.approx(8.64e-3)
     broken = tmp_path / "broken.params"
-    broken.write_text("weight0_v = 0.27e-3\n# no comments in this format\n")
+    broken.write_text("# a comment line is allowed\nweight0_v = 0.27e-3\nweight1_v 0.54e-3\n")
     with pytest.raises(ValueError, match="unreadable"):
         record.read_params(broken)
 

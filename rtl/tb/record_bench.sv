@@ -46,8 +46,6 @@ module record_bench;
         .CMP   (CMP)
     );
 
-    `include "rtl/tb/model_params.svh"
-
     function automatic real magnitude(input real value);
         return value < 0.0 ? -value : value;
     endfunction
@@ -70,7 +68,7 @@ module record_bench;
 
         if (!$value$plusargs("params=%s", params)) $fatal(1, "record_bench: no +params=FILE");
         if (!$value$plusargs("draws=%s", draws)) $fatal(1, "record_bench: no +draws=FILE");
-        load_params(params);
+        model.load(params);
         #1;
         RSTN = 1'b0;
         PD = 1'b1;

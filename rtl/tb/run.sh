@@ -42,7 +42,6 @@ mkdir -p $out
 case "${1:-}" in
 sar)
     need $params
-    need rtl/tb/model_params.svh
     compile $out/sar.vvp rtl/tb/sar_bench.sv model/sense_model.sv rtl/sar_cal.sv rtl/sim/*.sv
 
     # two halves of the case list, one process each

@@ -77,8 +77,6 @@ module sar_bench;
         model.open_delay_s = nominal_open_delay;
     endtask
 
-    `include "rtl/tb/model_params.svh"
-
     // Case bookkeeping
     string case_name = "none";
     int case_index = 0;
@@ -386,7 +384,7 @@ module sar_bench;
         if (!$value$plusargs("params=%s", path)) $fatal(1, "sar_bench: no +params=FILE");
         if ($value$plusargs("part=%d", part) && $value$plusargs("parts=%d", parts)) ;
         if (parts < 1 || part < 0 || part >= parts) $fatal(1, "sar_bench: bad +part or +parts");
-        load_params(path);
+        model.load(path);
         save_nominal();
 
         // An asynchronous clear acts in RTL only on an edge, so the inputs start unknown.

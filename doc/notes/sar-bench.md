@@ -4,7 +4,7 @@ The SAR logic is verified in Icarus in two ways. The testbench (rtl/tb/sar_bench
 
 ## Testbench around the model
 
-The bench runs CLK at 1 MHz with rising edges at 0.5 us + k us, holds SENSEP and SENSEN at 0 V and VREF at 0.3 V, and takes the model's parameters from tests/cases/sar/nominal.params. That file holds the design values: ratios of 20 in normal mode and 19.6 in calibration, an OTA gain of 5000, bit weights of 0.27 mV times 2^i at the OTA input, 0.135 mV for the half cell, 1 MHz closed-loop bandwidth, a wake-up delay of 0.3 us followed by a 0.25 us settling, and a swing of 0.05 to 1 V. It has no comment lines, because the model's format has none.
+The bench runs CLK at 1 MHz with rising edges at 0.5 us + k us, holds SENSEP and SENSEN at 0 V and VREF at 0.3 V, and takes the model's parameters from tests/cases/sar/nominal.params. That file holds the design values: ratios of 20 in normal mode and 19.6 in calibration, an OTA gain of 5000, bit weights of 0.27 mV times 2^i at the OTA input, -0.135 mV for the half cell (negative, because the half cell raises the residual where the bits lower it), 1 MHz closed-loop bandwidth, a wake-up delay of 0.3 us followed by a 0.25 us settling, and a swing of 0.05 to 1 V.
 
 Each case starts with a power-up. RSTN is low and PD high for 1 us, then PD falls and RSTN rises 1 to 2 us later, at a phase that changes from case to case. In every fifth offset case RSTN rises first and PD falls later, as when PD is held through a slow supply ramp. The pre-trim offset of a case is given at code 32 with HALF low, as the pretrim bench measures it, so the model's offset_v at code 0 is that offset plus the weight of bit 5.
 
@@ -63,7 +63,6 @@ Every bit of TRIM, HALF, CAL, OPEN, CMPCLK and DONE is checked every 25 ns from 
 | `signoff sim signoff/sense.toml sar` | sar_bench met, 0 | 56 s |
 | `signoff sim signoff/sense.toml reset` | sar_reset met, 0 | 2 s |
 | `sh rtl/tb/run.sh sar` on a copy with tests/faults/sar_no_pd_abort.patch applied | failures = 803 | 48 s |
-| `SAR_PARAMS=tests/cases/sar/half_reversed.params sh rtl/tb/run.sh sar` | failures = 0 | 61 s |
 | `SAR_PARAMS=tests/cases/sar/slow_wake.params sh rtl/tb/run.sh sar` | failures = 6 | 55 s |
 | `SAR_PARAMS=tests/cases/sar/narrow_loop.params sh rtl/tb/run.sh sar` | failures = 103 | 57 s |
 | `make model-record` | Model offset record | 87 s |
@@ -72,7 +71,7 @@ With the nominal parameters 249 of the 271 final codes are one code below the ne
 
 ## Failures met
 
-**The model's parameter file is not applied in Icarus.** The first runs went on with the model's defaults, and a test file showed ratio_p set to the last value in the file while offset_v and the weights kept their defaults. The model's loader picks the name with a case on a string, which Icarus 13 compiles so that every line matches the first item, and vvp printed `%cmp/u operand width mismatch` without failing. The benches now read the file themselves (rtl/tb/model_params.svh) with the same format and names, refuse an unknown name, and never pass +model_params to the model. The runner also fails a run whose log holds any such error.
+**The model's parameter file is not applied in Icarus.** The first runs went on with the model's defaults, and a test file showed ratio_p set to the last value in the file while offset_v and the weights kept their defaults. The model's loader picks the name with a case on a string, which Icarus 13 compiles so that every line matches the first item, and vvp printed `%cmp/u operand width mismatch` without failing. The loader now compares the names in an if chain and refuses an unknown one, and the benches call it (model.load). The runner also fails a run whose log holds any such error.
 
 **Registers stay unknown with PD high from time zero.** The synchroniser's clear is an edge of start_n in RTL, and with PD high and RSTN low from time zero there is no edge, so integrate stayed unknown and CMPCLK went unknown when CLK fell. Both benches start every input unknown and give it its value at 1 ns, as the supply and the reset come up, so the clear sees an edge. The Verilator build needs --x-initial-edge for the same reason (SAR logic design notes).
 
@@ -80,7 +79,7 @@ With the nominal parameters 249 of the 271 final codes are one code below the ne
 
 ## Findings
 
-**HALF moves the model's residual the wrong way.** The model subtracts weight_half_v from the residual with HALF high, as a trim bit does, while the DAC steers the half cell into the opposite folding node (trim DAC netlist), so that HALF raises OUT. The search in the model therefore ends with a residual of 0.5 to 1.5 LSB with HALF low instead of -0.5 to +0.5 LSB, one code below the nearest code except where the code is clamped at the ends of the span. The final-code check allows one code and passes, but the calibrated offset is about one LSB too high. The model offset record shows a mean of 291, 280 and 287 uV at tt, ss_cold and ff_hot, against 14.5, 6.9 and -13.2 uV in the Calibrated offset record. The same record with weight_half_v = -0.135e-3 at every corner (`.venv/bin/python model/record.py --params tt=tests/cases/sar/half_reversed.params --params ss_cold=tests/cases/sar/half_reversed.params --params ff_hot=tests/cases/sar/half_reversed.params --doc FILE`, with FILE outside the repository) gave means of 9.5, 1.5 and 1.9 uV, sigmas of 89.7, 80.6 and 86.0 uV, worst draws of 162.8, 161.0 and 149.3 uV and no draw over 250 uV, and the testbench then ends 269 of 271 cases on the nearest code. The fix belongs in the model, either by adding the half weight or by giving it a negative value in the parameter files.
+**HALF moved the model's residual the wrong way.** The model subtracts weight_half_v from the residual with HALF high, as a trim bit does, while the DAC steers the half cell into the opposite folding node (trim DAC netlist), so that HALF raises OUT. With a positive half weight the search in the model ended with a residual of 0.5 to 1.5 LSB with HALF low instead of -0.5 to +0.5 LSB, one code below the nearest code except where the code was clamped at the ends of the span. The final-code check allows one code and passed, but the calibrated offset was about one LSB too high (model record means of 291, 280 and 287 uV at tt, ss_cold and ff_hot). The model bench measures the half weight with the same sign convention as the bits and finds it negative, so the parameter files and the model's default now carry -0.135 mV.
 
 **The MSB can be decided before the OTA has woken after PD.** When PD falls while CLK is high, the clock-stop edge sets the first synchroniser stage, so the bit 5 reset cycle starts 0.5 to 1 us after PD falls, its integrate cycle 1.5 to 2 us after it and its strobe 2 to 2.5 us after it. When PD falls while CLK is low, the reset cycle starts 1 to 1.5 us after PD falls and the strobe comes 2.5 to 3 us after it. The wake-up budget is 2.2 us, and the wakeup row measured 1.14 to 1.70 us to 1% in the sign-off run of commit 68e26e1 on a clean clone. With the nominal model (settled within about 1.5 us) nothing fails. With a model that wakes in about 2.4 us (slow_wake.params, 0.8 us delay and 0.35 us settling) three cases decided bit 5 wrong, two power-ups with PD falling after RSTN and one PD pulse, and ended 2 to 4 codes low. The same holds at power-up whenever PD is held through a slow ramp. rtl/sar_cal.sv is unchanged.
 
