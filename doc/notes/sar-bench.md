@@ -62,12 +62,12 @@ Every bit of TRIM, HALF, CAL, OPEN, CMPCLK and DONE is checked every 25 ns from 
 | `sh rtl/tb/run.sh reset` | unknowns = 0 (RTL 0, gates 0) | under 1 s |
 | `signoff sim signoff/sense.toml sar` | sar_bench met, 0 | 56 s |
 | `signoff sim signoff/sense.toml reset` | sar_reset met, 0 | 2 s |
-| `sh rtl/tb/run.sh sar` on a copy with tests/faults/sar_no_pd_abort.patch applied | failures = 803 | 48 s |
+| `sh rtl/tb/run.sh sar` on a copy with tests/faults/sar_no_pd_abort.patch applied | failures = 788 | 50 s |
 | `SAR_PARAMS=tests/cases/sar/slow_wake.params sh rtl/tb/run.sh sar` | failures = 6 | 55 s |
-| `SAR_PARAMS=tests/cases/sar/narrow_loop.params sh rtl/tb/run.sh sar` | failures = 103 | 57 s |
-| `make model-record` | Model offset record | 87 s |
+| `SAR_PARAMS=tests/cases/sar/narrow_loop.params sh rtl/tb/run.sh sar` | failures = 74 | 57 s |
+| `make model-record` | Model offset record | 72 s |
 
-With the nominal parameters 249 of the 271 final codes are one code below the nearest code and 22 are on it. Under the planted fault the misses are 205 trial order, 111 DONE time, 103 abort, 100 strobe, 93 strobe count, 86 restart from the MSB, 45 strobe sign, 33 final code, 26 bit decision and 1 setup. The narrow-loop run (0.3 MHz closed-loop bandwidth, so that the reset cycle no longer clears the last integration from OUT) gave 74 strobe-sign and 29 final-code misses, which shows that the sign check sees a reset-cycle error of the kind found in the design review (DR-2).
+With the nominal parameters 269 of the 271 final codes are on the nearest code and 2 are one code above it. Under the planted fault 788 checks fail, among them the restart from the MSB, the abort and the final code. The narrow-loop run (0.3 MHz closed-loop bandwidth, so that the reset cycle no longer clears the last integration from OUT) gave 59 strobe-sign and 15 final-code misses, which shows that the sign check sees a reset-cycle error of the kind found in the design review (DR-2).
 
 ## Failures met
 
