@@ -343,6 +343,64 @@ connects them.
      - digital
      - Search finished.
 
+Real-number model
+-----------------
+
+model/sense_model.sv describes the front end for logic simulation and long records. The OTA
+is a gain with an input residual, which is the offset at code 0 less one weight for each set
+trim bit, plus the half cell's weight when HALF is high. The network is written as its two
+ratios, so in normal mode OUT solves OUT = VREF + A (V+ - V- + Vres) with
+V+ = (alpha Vp + VREF) / (1 + alpha) and V- = (beta Vn + OUT) / (1 + beta), within the
+output swing. One pole and a slew limit give the settling, and the wake-up is a delay
+followed by a first-order settling. In calibration the sense ends are grounded, and with OPEN
+high the OTA integrates the residual until the strobe delay closes the loop again. The
+comparator samples OUT against VREF on CMPCLK.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 64
+
+   * - Port
+     - Direction
+     - Kind
+     - Description
+   * - SENSEP, SENSEN, VREF
+     - input
+     - real
+     - Sense pins and reference, in volts.
+   * - OUT
+     - output
+     - real
+     - Output voltage.
+   * - PD, TRIM[5:0], HALF, CAL, OPEN, CMPCLK
+     - input
+     - logic
+     - As on the circuit.
+   * - CMP
+     - output
+     - logic
+     - Comparator decision, held between strobes.
+
+Its parameters are read from a file of "name = value" lines (+model_params=FILE, or the task
+load from a testbench), and an unknown name stops the run. The model bench measures every
+parameter on the transistors of one front end in one ngspice session, so that they belong to
+the same mismatch sample as the DC transfer that it then compares (model design notes).
+model/params holds the parameters of each corner's nominal sample (``make model-params``),
+which the SAR testbench's own nominal set follows and the model record uses.
+
+Logic
+-----
+
+sar_cal has 10 flip-flops, the kit's clock gate and two gates placed by hand on the clock
+path. Its self-checking testbench (rtl/tb/sar_bench.sv) runs the search around the model for
+pre-trim offsets across and beyond the trim span, PD pulses from a few ns to several cycles
+in every phase of the search, PD after DONE, comparator offsets and a DAC with mid-scale DNL.
+It checks each final code against the nearest code, DONE's time, the restart after every
+pulse and the sign of OUT - VREF at every strobe (SAR testbench design notes). The reset test
+checks every output of the RTL and of the gate netlist for unknowns after the power-on reset.
+The stock OpenROAD flow routes the logic and times it at the slow and fast corners of the
+standard cells with a 5% derate (Logic flow of the SAR calibration).
+
 Figures
 -------
 
@@ -396,3 +454,22 @@ on the model (Model calibration record).
 
    The drawn core: the input pair in ABBA over BAAB with dummies, the 65 DAC units in one
    point-symmetric array, and the Miller MIM.
+
+Known limits
+------------
+
+These stand in signoff/pending with their figures and in the design review table.
+
+* The mid-scale DNL of the trim DAC exceeds 0.1 LSB on some mismatch samples. Three
+  attempts are recorded in the trim DAC design notes, and a larger unit would slow the
+  wake-up.
+* At the crossings of the ranges the trim step leaves its 0.26 to 0.28 mV window at fast
+  devices, 100 C and 1.08 V and at slow devices, 0 C and 1.32 V, because the OTA's tail
+  current follows the supply (Crossings of the ranges, CR-1).
+* The calibrated offset meets 250 uV on every transistor sample and model draw, but its
+  abs(mean) + 3 sigma is above 250 uV, because half-LSB quantisation spreads it evenly over
+  about +-140 uV (Calibrated offset record, Model offset record). A finer last step is the
+  fix.
+* The input-referred noise misses its stretch target of 30 uV.
+* After a PD pulse the MSB is decided 2.0 to 2.5 us after PD falls, while the wake-up row
+  allows 3 us (LV-1).
