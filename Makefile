@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 SAR = build/sar
 GDS = build/gds/core.gds
 
-.PHONY: all setup sar sizing charts apply-sizing resnet layout layout-png rules test check signoff calibrate crossings offset-record curves datasheet flow clean
+.PHONY: all setup sar sizing charts apply-sizing resnet layout layout-png rules test check signoff calibrate crossings offset-record records curves datasheet flow clean
 
 all: sar
 
@@ -77,6 +77,11 @@ crossings: setup all $(GDS)
 
 offset-record: setup all $(GDS)
 	$(PYTHON) corners/offset_record.py
+
+# whole-circuit records outside CI: calibration after a 100 us ramp with PD held high, and a
+# PD pulse during the search, two simulations at a time
+records: setup all $(GDS)
+	$(PYTHON) corners/records.py
 
 # datasheet: curves from the benches at each corner's nominal sample, and the table of
 # figures from the last whole sign-off run in build/signoff (RUN names it in the text)

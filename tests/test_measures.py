@@ -149,6 +149,37 @@ def test_calibrate_without_done():
     refused("calibrate_no_done.sp", "done_us")
 
 
+# Whole-circuit records
+
+def test_slow_ramp():
+    values = clean("slow_ramp_held.sp")
+    assert values["rstn_release_us"] == pytest.approx(60.005, abs=0.002)
+    assert values["rstn_vdd"] == pytest.approx(0.72, abs=0.001)
+    assert values["pd_fall"] == pytest.approx(90.0009e-6, abs=2e-9)
+    assert values["vdd_at_pd"] == pytest.approx(1.08, abs=0.001)
+    assert values["done_from_pd_us"] == pytest.approx(14.504, abs=0.002)
+    assert values["done_us"] == pytest.approx(104.505, abs=0.002)
+    assert values["code"] == 33
+
+
+def test_slow_ramp_without_pd_falling():
+    refused("slow_ramp_pd_stuck.sp", "done_from_pd_us")
+
+
+@pytest.mark.parametrize("case, restart, bits, done", [
+    ("pd_pulse_restart.sp", 32, 6, 17.505),
+    ("pd_pulse_carried_on.sp", 48, 5, 14.505),
+])
+def test_pd_pulse(case, restart, bits, done):
+    values = clean(case)
+    assert values["pulse_into_integrate_ns"] == pytest.approx(100.0, abs=1.0)
+    assert values["pulse_width_ns"] == pytest.approx(300.0, abs=1.0)
+    assert values["code_cut"] == 32
+    assert values["code_restart"] == restart
+    assert values["bits_after_pulse"] == bits
+    assert values["done_us"] == pytest.approx(done, abs=0.002)
+
+
 # Supply currents
 
 @pytest.mark.parametrize("case", ["supply_currents.sp", "supply_reference_reversed.sp"])
