@@ -330,5 +330,16 @@ wrongly) are in the model and testbench design notes.
        there today, but it is thin. A third synchroniser cycle after PD falls would
        give a full microsecond more. It changes the logic and DONE by one cycle and is
        not made.
-     - the whole-circuit run with a 300 ns PD pulse at ss_cold (Whole-circuit records),
-       and the SAR testbench with the slow_wake parameters, run by hand
+     - the whole-circuit run with a 300 ns PD pulse in bit 5 at ss_cold and ff_hot
+       (Whole-circuit records), where the search restarted and ended on the code of
+       the run without the pulse, and the SAR testbench with the slow_wake parameters,
+       run by hand
+   * - LV-2
+     - A PD pulse restarts the search, so DONE comes two cycles later for every bit
+       already decided. By that count a pulse in bit 4 at ss_cold puts DONE at 20.5 us
+       after power-up (not simulated).
+     - minor
+     - None. The DONE row counts from power-up with PD low, and the restart is the
+       intended behaviour (DR-8). The datasheet states the restart.
+     - the whole-circuit run with a pulse in bit 5 (Whole-circuit records), DONE
+       3 us later than without it

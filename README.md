@@ -37,6 +37,8 @@ and the amplifier runs in short bursts between power-down intervals.
 | Analog top | circuits/sense_afe.spice | The blocks wired together |
 | SAR logic | rtl/sar_cal.sv | The calibration search, 10 flip-flops and the kit clock gate |
 | Model | model/sense_model.sv | Real-number SystemVerilog model, whose parameters model/dc_bench.py measures on the transistors and whose DC transfer it compares with theirs (see the model design notes) |
+| Logic verification | rtl/tb/ | Self-checking SAR testbench around the model, and the reset test on the RTL and the gate netlist, both in Icarus |
+| Logic flow | flow/ | The stock OpenROAD flow on sar_cal, with its constraints and hooks |
 
 Every transistor is sized by its inversion level. sizing/ sweeps the kit's devices at the
 three corners, extracts the EKV slope factor and current factor, and writes W into the marked
@@ -138,5 +140,9 @@ and calls `make check`. Other targets:
 | `make rules` | The project's own measurement of the kit rules LU.b and wide-line spacing on the core |
 | `make crossings` | Each block's shortest bench at the crossings of the ranges, into doc/crossings.rst (outside CI) |
 | `make offset-record` | The calibrated offset over 30 mismatch samples a corner, into doc/offset_record.rst (outside CI) |
+| `make records` | The whole front end after a 100 us supply ramp with PD held and with a 300 ns PD pulse in the search, into doc/records.rst (outside CI) |
+| `make model-params` | The model's parameters at each corner's nominal sample, from the model bench, into model/params |
 | `make model-record` | The real-number model's calibrated offset with the RTL over 100 draws a corner, into doc/model_record.rst (outside CI) |
+| `make curves` | The datasheet's curves from the benches at each corner's nominal sample, into doc/curves |
+| `make datasheet RUN="..."` | The datasheet's table of figures from the sign-off run in build/signoff, into doc/datasheet_figures.rst |
 | `make sizing`, `make charts`, `make apply-sizing` | Device sweeps and EKV tables, their charts, and W from the tables into the netlists |
