@@ -46,64 +46,40 @@ device lines from the tables in sizing/tables (see the document Sizing by invers
 
 ## Results
 
-Every figure below comes from the whole sign-off run that `.ci/run` made on a clean clone of
-commit e114283 with an empty HOME (`signoff run signoff/sense.toml` and `signoff run
-signoff/core.toml`, 24.9 minutes for all of CI on 8 cores). The amplifier core is simulated
-as extracted from its layout (capacitance only), and the other analog blocks as schematics
-with estimated wire loads. Benches without the core (start-up, comparator, switches) are
-schematic only. Where a row has mismatch samples, the column gives the range over them.
+The datasheet (doc/datasheet.rst, Current-sense front end) gives every row at every corner
+with its source, the block interfaces and the main curves. The short version below comes from
+the whole sign-off run that `.ci/run` made on a clean clone of commit 676b174 with an empty
+HOME (27.8 minutes for all of CI on 8 cores). "Extracted core" means the amplifier core
+extracted from its layout (capacitance only) with the other blocks as schematics, and ranges
+are over the mismatch samples of each corner.
 
-| Row | Limit | tt | ss_cold | ff_hot | View | Met |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Met |
 |---|---|---|---|---|---|---|
 | Calibrated input offset, whole circuit with the SAR logic | at most 250 uV | 5.3 to 137.2 | 8.7 to 152.5 | 7.1 to 107.6 | extracted core | yes |
 | DONE after the start of a 1 us supply ramp | at most 20 us | 14.5 | 15.5 | 14.5 | extracted core | yes |
-| OUT error at 10 mV after calibration | at most 8 mV | 1.74 | 1.82 | 3.60 | extracted core | yes |
 | Gain, 10 samples | 19.7 to 20.3 | 19.85 to 19.98 | 19.85 to 19.98 | 19.82 to 19.94 | extracted core | yes |
-| Wake-up to 1% of final, codes 0, 32 and 63 | at most 3 us | 1.27 | 1.70 | 1.14 | extracted core | yes |
-| Loop phase margin, 2 pF on OUT (both configurations) | at least 55 deg | 64.7 | 68.1 | 61.1 | extracted core | yes |
-| Input pair headroom, gates at ground | at least 0 mV | 205.8 | 273.2 | 65.0 | extracted core | yes |
-| Trim span at the OTA input | at least 8 mV | 8.42 | 8.43 | 8.50 | extracted core | yes |
-| Bias settling after a 1 us or 100 us ramp | at most 3 us | 0 to 0.57 | 0 to 0.74 | 0 to 0.58 | schematic | yes |
+| Wake-up to 1% of final | at most 3 us | 1.27 | 1.70 | 1.14 | extracted core | yes |
+| Loop phase margin, 2 pF on OUT | at least 55 deg | 64.7 | 68.1 | 61.1 | extracted core | yes |
 | Active supply current | at most 360 uA | 133.0 | | | extracted core | yes |
 | Power-down current, VDD and VREF, logic included | at most 2 uA | | | 1.19 | extracted core | yes |
-| Pre-trim offset at mid-scale, 10 samples (reported) | none | 67 to 1978 uV | 108 to 1940 uV | 192 to 1973 uV | extracted core | reported |
-| Input-referred noise, 100 Hz to 1 MHz (stretch) | at most 30 uV | 39.1 | | | extracted core | no |
-| PSRR at 100 kHz (stretch) | at least 40 dB | 49.5 | 46.3 | 54.1 | extracted core | yes |
-| Trim span with mismatch, 6 samples (own row) | at least 8 mV | 8.23 to 8.48 | 8.22 to 8.49 | 8.34 to 8.51 | extracted core | yes |
-| Trim step with mismatch, 6 samples (own row) | 0.26 to 0.28 mV | 0.2614 to 0.2691 | 0.2611 to 0.2698 | 0.2658 to 0.2710 | extracted core | yes |
-| Mid-scale DNL with mismatch, 6 samples (own row) | at most 0.1 LSB | 0.009 to 0.112 | 0.006 to 0.135 | 0.010 to 0.075 | extracted core | no |
-| Reference loop overshoot after a 3 mV VREF step (own row) | at most 15% | 0.0006 | 0.0004 | 0 | extracted core | yes |
-| Comparator decision time (own row) | at most 100 ns | 5.3 | 7.3 | 5.0 | schematic | yes |
-| Comparator offset with mismatch, 6 samples (own row) | within 4.5 mV | -1.66 to 1.32 | | | schematic | yes |
-| Comparator static current (own row) | at most 0.5 uA | 0.004 | 0.001 | 0.16 | schematic | yes |
-| OPEN delay after the strobe (own row) | 100 to 300 ns | 170 | 248 | 121 | schematic | yes |
-| S_P on resistance (own row) | at most 10 ohm | 6.3 | 7.6 | 6.6 | schematic | yes |
+| Model against transistors, DC transfer, 3 samples | at most 1 mV | 0.19 to 0.31 | 0.32 to 0.51 | 0.09 to 0.10 | model against the extracted core | yes |
+| SAR testbench around the model, failed checks | 0 | 0 | | | model with the RTL | yes |
+| Reset test, unknown outputs | 0 | 0 | | | RTL and gate netlist | yes |
+| Routed logic, setup and hold slack, slow and fast with 5% derate | at least 0 ns | 399.28 and 0.139 | | | routed gate netlist | yes |
+| Routed logic, routing and DRC violations | 0 | 0 | | | routed gate netlist | yes |
+| Input-referred noise (stretch) | at most 30 uV | 39.1 | | | extracted core | no |
+| Mid-scale DNL with mismatch (own row) | at most 0.1 LSB | 0.009 to 0.112 | 0.006 to 0.135 | 0.010 to 0.075 | extracted core | no |
 
-Figures are in the limit's unit. The model, the SAR testbench and the reset test do not
-exist yet, and the logic flow (`make flow`) is not in the sign-off configuration yet, so
-their rows are not measured. They, the DNL row and the findings of
-the records below stand in signoff/pending, so the run of signoff/sense.toml ends SIGNOFF
-OPEN. The run of signoff/core.toml ends SIGNOFF PASS.
+The four planted faults (the bias start-up device left open, the feedback arm one unit
+short, one DAC unit drawn on the wrong bit line, and PD left out of the logic's abort) were
+each caught in the same run. The run of signoff/sense.toml ends SIGNOFF OPEN, because the
+DNL row stands in signoff/pending, and the run of signoff/core.toml ends SIGNOFF PASS. The
+drawn core is 166.9 um by 91.0 um, with no DRC violation and an LVS match.
 
-The drawn core is 166.9 um by 91.0 um (15,183 um2, core.area_um2 in the same run) with about
-915 fF of wiring (core.wiring_fF from `signoff run signoff/core.toml --only drc,lvs,pex`). The
-kit's DRC deck finds nothing in it, and LVS matches its 120 devices and 15 ports. The
-project's own rule measurement (`make rules`, in the same CI run) gives 8.93 um as the
-farthest distance from N+ diffusion to a substrate tie against the 20 um of LU.b. The only
-lines wide enough for the wide-line spacing rules are the Miller capacitor's plates on Metal5,
-whose nearest neighbour is more than 0.48 um away (limit 0.24 um, and 1.2 um against 0.6 um
-beside lines over 10 um). No Metal1 neighbour of a line over 0.3 um runs beside it for more
-than 1 um within 0.44 um, and no line on Metal2 to Metal4 or TopMetal2 is wide enough for the
-rules to apply.
-
-Two records run outside CI. The crossings ran on the configuration of the sign-off run, and
-the offset record ran on it before rshunt went from 1e12 to 1e11 (see the convergence design
-notes), which moves only leakage-sized currents in its transient. The calibrated offset over 30 samples a corner (Calibrated offset record) met 250 uV in
-all 90 samples, with the worst at 175.7 uV, but its abs(mean) + 3 sigma is 272 to 291 uV
-because half-LSB quantisation dominates. The document Crossings of the ranges found the trim
-step outside its window at fast, hot and low supply and at slow, cold and high supply, since
-the tail current follows the supply, and the mid-scale DNL above 0.1 LSB on two mismatch
-samples. Both are in signoff/pending and in the design review table, with their causes.
+Records outside CI are written up in their own documents: the crossings of the ranges, the
+calibrated offset over 30 transistor samples a corner and over 100 model draws a corner, and
+the whole circuit after a 100 us ramp and after a PD pulse. The trim step at two crossings,
+the DNL and the tail of the offset distribution stand in signoff/pending with their figures.
 
 ## Tools
 
