@@ -46,7 +46,7 @@ device lines from the tables in sizing/tables (see the document Sizing by invers
 
 ## Results
 
-The datasheet (doc/datasheet.rst, Current-sense front end) gives every row at every corner
+The datasheet (Current-sense front end) gives every row at every corner
 with its source, the block interfaces and the main curves. The short version below comes from
 the whole sign-off run that `.ci/run` made on a clean clone of commit 676b174 with an empty
 HOME (27.8 minutes for all of CI on 8 cores). "Extracted core" means the amplifier core

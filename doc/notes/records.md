@@ -5,7 +5,7 @@ with PD held, and the PD pulse during the search) run as variants of the calibra
 benches/records/. They measure with calibrate's own lines (benches/measure/calibrate.inc) plus
 one include each, and corners/records.toml adds them to the sign-off configuration with rows of
 their own. `make records` (corners/records.py) runs them with the calibrate bench beside them
-and writes the Whole-circuit records page (doc/records.rst).
+and writes the Whole-circuit records page.
 
 ## Slow ramp with PD held
 

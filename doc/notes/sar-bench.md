@@ -1,6 +1,6 @@
 # SAR testbench and reset test
 
-The SAR logic is verified in Icarus in two ways. The testbench (rtl/tb/sar_bench.sv) closes the calibration loop through the real-number model of the front end, so that every trial code moves the model's residual and the model's comparator answers the logic. The reset test (rtl/tb/reset_test.sv) drives the logic alone, once as RTL and once as the gate netlist on the kit's Verilog cell models, and counts unknown outputs. Both run through `sh rtl/tb/run.sh sar` and `sh rtl/tb/run.sh reset`, which print the figures of the benches sar and reset (`failures = N`, `unknowns = N`) and exit non-zero when a file is missing or a compilation or simulation fails.
+The SAR logic is checked in Icarus in two ways. The testbench (rtl/tb/sar_bench.sv) closes the calibration loop through the real-number model of the front end, so that every trial code moves the model's residual and the model's comparator answers the logic. The reset test (rtl/tb/reset_test.sv) drives the logic alone, once as RTL and once as the gate netlist on the kit's Verilog cell models, and counts unknown outputs. Both run through `sh rtl/tb/run.sh sar` and `sh rtl/tb/run.sh reset`, which print the figures of the benches sar and reset (`failures = N`, `unknowns = N`) and exit non-zero when a file is missing or a compilation or simulation fails.
 
 ## Testbench around the model
 
