@@ -41,7 +41,7 @@ mkdir -p $out
 
 case "${1:-}" in
 sar)
-    need $params
+    need $params rtl/tb/front_end.svh
     compile $out/sar.vvp rtl/tb/sar_bench.sv model/sense_model.sv rtl/sar_cal.sv rtl/sim/*.sv
 
     # two halves of the case list, one process each
