@@ -15,17 +15,17 @@ CONFIG = "signoff/sense.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 LIMIT_UV = 250.0
 FIGURES = ("offset_signed_uv", "offset_uv", "code", "done_us")
-FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
 
 
-def read_figures(log):
-    """The bench's figures from one ngspice log; every one of FIGURES must be there."""
+def read_figures(log, names=FIGURES):
+    """Figures from one ngspice log; every one of names must be there."""
     values = {}
     for line in Path(log).read_text(errors="replace").splitlines():
         match = FIGURE_LINE.match(line.strip())
-        if match and match[1].lower() in FIGURES:
+        if match and match[1].lower() in names:
             values[match[1].lower()] = float(match[2])
-    missing = [name for name in FIGURES if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise ValueError(f"{log}: no {', '.join(missing)}")
     return values

@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from crossings import read_table, rst_table
+from offset_record import read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "corners/records.toml"
@@ -36,24 +37,16 @@ FIGURES = {
                  "bits_after_pulse", "done_us", "code", "offset_signed_uv", "offset_uv", "out_error_mv"],
     "calibrate": ["done_us", "code", "offset_signed_uv", "offset_uv", "out_error_mv"],
 }
-FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
 CPU_LINE = re.compile(r"^Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
 
 
 def read_run(log, names):
     """Figures and ngspice's analysis time from one run's log; every name must be there."""
-    values, cpu = {}, None
+    values, cpu = read_figures(log, names), None
     for line in Path(log).read_text(errors="replace").splitlines():
-        line = line.strip()
-        match = FIGURE_LINE.match(line)
-        if match and match[1].lower() in names:
-            values[match[1].lower()] = float(match[2])
-        match = CPU_LINE.match(line)
+        match = CPU_LINE.match(line.strip())
         if match:
             cpu = float(match[1])
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ValueError(f"{log}: no {', '.join(missing)}")
     if cpu is None:
         raise ValueError(f"{log}: no analysis time, so the run did not finish")
     return values, cpu

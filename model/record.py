@@ -22,7 +22,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 SEEDS = {"tt": 1101, "ss_cold": 2101, "ff_hot": 3101}
 LIMIT_UV = 250.0
 SPREADS = ROOT / "model" / "spreads.csv"
-TRANSISTOR_RECORD = ROOT / "doc" / "offset_record.rst"
+TRANSISTOR_RECORD = ROOT / "doc" / "offset_record.csv"
 SOURCES = ["rtl/tb/record_bench.sv", "model/sense_model.sv", "rtl/sar_cal.sv"]
 DRAW_LINE = re.compile(r"^draw (\d+) code (\d+) nearest (\d+) done_us ([-+0-9.eE]+) offset_uv ([-+0-9.eE]+)$")
 PARAM_LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
@@ -110,18 +110,18 @@ def make_draws(params, spreads, count, seed):
 
 
 def read_transistor_record(path=TRANSISTOR_RECORD):
-    """Mean, sigma and worst a corner from the transistor-level offset record's table."""
-    figures = {}
-    for line in Path(path).read_text().splitlines():
-        fields = re.split(r"\s{2,}", line.strip())
-        if fields and fields[0] in CORNERS:
-            if len(fields) < 5:
-                raise ValueError(f"{path}: short row {line!r}")
-            figures[fields[0]] = {"samples": int(fields[1]), "mean": float(fields[2]),
-                                  "sigma": float(fields[3]), "worst": float(fields[4])}
-    missing = [corner for corner in CORNERS if corner not in figures]
+    """Mean, sigma and worst a corner from the samples of the transistor-level offset record."""
+    offsets = {}
+    with open(path) as handle:
+        for row in csv.DictReader(line for line in handle if not line.startswith("#")):
+            offsets.setdefault(row["corner"], []).append(float(row["offset_uv"]))
+    missing = [corner for corner in CORNERS if len(offsets.get(corner, [])) < 2]
     if missing:
-        raise ValueError(f"{path}: no row for {', '.join(missing)}")
+        raise ValueError(f"{path}: too few samples for {', '.join(missing)}")
+    figures = {}
+    for corner in CORNERS:
+        mean, sigma, worst = statistics(offsets[corner])
+        figures[corner] = {"samples": len(offsets[corner]), "mean": mean, "sigma": sigma, "worst": worst}
     return figures
 
 
