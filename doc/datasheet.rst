@@ -386,7 +386,8 @@ load from a testbench), and an unknown name stops the run. The model bench measu
 parameter on the transistors of one front end in one ngspice session, so that they belong to
 the same mismatch sample as the DC transfer that it then compares (model design notes).
 model/params holds the parameters of each corner's nominal sample (``make model-params``),
-which the SAR testbench's own nominal set follows and the model record uses.
+which the model record uses. The SAR testbench runs on a hand-written set of design values
+(tests/cases/sar/nominal.params) and sweeps the offset itself.
 
 Logic
 -----
