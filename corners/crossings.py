@@ -26,7 +26,7 @@ MAIN = ["ss_cold_high", "ff_hot_low", "ss_passives_fast", "ff_passives_slow"]
 SKEWED = ["sf_cold", "fs_cold", "sf_hot", "fs_hot"]
 
 # Benches whose rows are judged on mismatch samples also run two samples, the fewest that
-# signoff sim takes.
+# signoff sim takes. Their rows' nominal-sample twins in the configuration run beside them.
 SAMPLED = {"trim", "transfer", "comparator", "calibrate"}
 
 BENCHES = [
@@ -119,9 +119,12 @@ def document(results):
 The sign-off corners (tt, ss_cold and ff_hot) pair slow devices with the low supply, cold and
 slow passives, and fast devices with the high supply, heat and fast passives. The crossings
 below take the other combinations that the specification's ranges allow. Each block's
-shortest bench ran once at each crossing without mismatch, and on the first two mismatch
-samples where its rows are judged on samples (trim, transfer, comparator and calibrate). The comparator's bench also ran at the skewed corners sf and fs. The amplifier
-core is extracted from its layout, and the other blocks are schematics.
+shortest bench ran once at each crossing without mismatch. Where its rows are judged on
+samples (trim, transfer, comparator and calibrate) it also ran on the first two mismatch
+samples, and the rows that end in "nominal sample" hold the same limits on the run without
+mismatch. The gain rows at both ends of the supply range run at 1.08 and 1.32 V whatever
+the crossing's own supply. The comparator's bench also ran at the skewed corners sf and fs.
+The amplifier core is extracted from its layout, and the other blocks are schematics.
 
 {corners}
 
