@@ -148,11 +148,13 @@ foreach code 0 63
   echo "step open_$code"
   print v(vref) v(out) v(xdut.inp) v(xdut.inn)
 end
-alter vopen dc = 0
-alter vcal dc = 0
-
 * compared transfer, normal mode, codes 31 and 32
+* On the first stage with wider cascodes, the sweep at code 32 failed at ff_hot on one sample
+* when it followed the sweep at code 31, so each sweep starts from a reset as well.
 foreach code 31 32
+  reset
+  option noinit
+  option gminsteps=0
   let bits = $code
   foreach source vcode0 vcode1 vcode2 vcode3 vcode4 vcode5 vhalf
     let level = high * (floor(bits / 2) * 2 ne bits)

@@ -159,3 +159,14 @@ dc_error_mv from 0.100 to 0.690 mV (`signoff sim signoff/sense.toml model --corn
 tt,ss_cold,ff_hot`, extracted core), and the run at ff_hot sample 2 takes 43 s by hand instead of
 2.7 min, since no point falls back to the transient. ff_hot sample 3 still finds ten points in a
 wrong state first and solves them again with gmin stepping, which the bench counts in retries.
+
+## Transfer sweep lost at ff_hot after the cascode resizing
+
+With the first stage's wider cascodes and driver (OTA design notes), the first CI run (clean
+clone of c090e8e) left model_dc unmeasured at ff_hot sample 2. The two compared sweeps ran one
+after the other without a reset, and the sweep at code 32 lost its first operating point:
+source stepping failed, and the transient fallback stopped with "timestep too small", so no
+figure was printed. Each of the two sweeps now starts from a reset, as the calibration points
+do. All nine runs then give figures, with dc_error_mv from 0.088 to 0.723 mV (`signoff sim
+signoff/sense.toml model`, extracted core), and `make model-params` writes the same parameters
+as before, since no parameter comes from these sweeps.
