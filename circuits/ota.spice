@@ -13,8 +13,8 @@ XM2 LOADR INP tail VDD sg13_lv_pmos w=216u l=1u ng=18 $ same as pair_n [size pai
 * so they land on the sources of NMOS cascodes rather than on a diode load.
 XM3 LOADL VBN VSS VSS sg13_lv_nmos w=60u l=2u ng=10 $ pair current plus the fold, wide for a low saturation voltage when hot [size sink_n]
 XM4 LOADR VBN VSS VSS sg13_lv_nmos w=60u l=2u ng=10 $ same as sink_n [size sink_p]
-XM3C fold_l VCN LOADL VSS sg13_lv_nmos w=30u l=1u ng=6 $ fold current, wide for a low saturation voltage at the hot, fast, low-supply end [size casc_n]
-XM4C stage1 VCN LOADR VSS sg13_lv_nmos w=30u l=1u ng=6 $ same as casc_n [size casc_p]
+XM3C fold_l VCN LOADL VSS sg13_lv_nmos w=15u l=0.5u ng=3 $ fold current, wide for a low saturation voltage when hot at 1.08 V, short so that its threshold limits the sinks' leakage in power-down [size casc_n]
+XM4C stage1 VCN LOADR VSS sg13_lv_nmos w=15u l=0.5u ng=3 $ same as casc_n [size casc_p]
 
 * cascoded PMOS mirror on top, wide-swing
 XM7 mirror_l fold_l VDD VDD sg13_lv_pmos w=20u l=2u ng=2 $ fold current [size mirror_l]
@@ -36,7 +36,7 @@ XM11 VBN VBN VSS VSS sg13_lv_nmos w=4u l=2u $ sink density [size vbn_diode]
 * NMOS cascode gate, a gate-source drop plus the sinks' saturation voltage. The drop is
 * the bias current through rhigh, which grows with temperature as the saturation voltage does.
 XM12 VCN PBIAS VDD VDD sg13_lv_pmos w=4u l=2u $ same as vbn_source [size vcn_source]
-XM13 VCN VCN vcn_low VSS sg13_lv_nmos w=6u l=1u $ cascode density [size vcn_top]
+XM13 VCN VCN vcn_low VSS sg13_lv_nmos w=3.5u l=0.5u $ near cascode density, set for the pair's headroom at ff_hot [size vcn_top]
 XR14 vcn_low VSS VSS rhigh w=0.5u l=22u
 
 * PMOS cascode gate, the same stack upside down

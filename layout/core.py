@@ -370,7 +370,7 @@ C7, C8 = P(10, 0.5, "mirror_l", "VCP", "fold_l"), P(10, 0.5, "mirror_r", "VCP", 
 A1, B2 = P(12, 1, "tail", "INN", "loadl"), P(12, 1, "tail", "INP", "loadr")
 M5, M5C = P(8, 2, "VDD", "PBIAS", "d5"), P(12, 0.5, "d5", "PCAS", "tail")
 M6 = P(8, 1, "VDD", "stage1", "OUT")
-A3C, B4C = N(5, 1, "loadl", "VCN", "fold_l"), N(5, 1, "loadr", "VCN", "stage1")
+A3C, B4C = N(5, 0.5, "loadl", "VCN", "fold_l"), N(5, 0.5, "loadr", "VCN", "stage1")
 A3, B4 = N(6, 2, "VSS", "VBN", "loadl"), N(6, 2, "VSS", "VBN", "loadr")
 M9 = N(8, 2, "VSS", "VBN", "OUT")
 DP12, DN6 = P(12, 1, "VDD", "dummy", "VDD"), N(6, 2, "VSS", "dummy", "VSS")
@@ -381,7 +381,7 @@ PAIR = "ABBAABBAABBAABBAAB"
 PAIR_A = [A1 if k == "A" else B2 for k in PAIR]
 PAIR_B = [B2 if k == "A" else A1 for k in PAIR]
 MIRROR_CASCODES = [C7 if k == "A" else C8 for k in PAIR]
-FOLD_CASCODES = [A3C if k == "A" else B4C for k in PAIR[:12]]
+FOLD_CASCODES = [A3C if k == "A" else B4C for k in PAIR[:6]]
 PAIR_SD, PAIR_G = {"VDD": 0, "tail": 1, "loadl": 2, "loadr": 3, "OUT": 4}, {"INN": 0, "INP": 1, "stage1": 2}
 STACKS = [  # x (None: right of the channel), then rows: name, fingers, source/drain lanes, gate lanes
     (3.0, [("PC", [P(10, 2, "VDD", "dummy", "VDD"), M7, M8, M8, M7, P(10, 2, "VDD", "dummy", "VDD"), GAP,
@@ -395,8 +395,8 @@ STACKS = [  # x (None: right of the channel), then rows: name, fingers, source/d
            ("PT", [M5] * 10 + [GAP] + [M5C] * 10, {"VDD": 0, "d5": 1, "tail": 2}, {"PBIAS": 0, "PCAS": 1}),
            ("PA", [DP12] + PAIR_A + [DP12, M6, M6], PAIR_SD, PAIR_G),
            ("PB", [DP12] + PAIR_B + [DP12, M6, M6], PAIR_SD, PAIR_G)]),
-    (None, [("NB", [N(5, 1, "VSS", "dummy", "VSS")] + FOLD_CASCODES + [N(5, 1, "VSS", "dummy", "VSS"),
-                    N(6, 1, "vcn_low", "VCN", "VCN"), N(0.3, 0.13, "VSS", "PD", "pd_n"), N(0.3, 0.13, "VSS", "PD", "OUT")]
+    (None, [("NB", [N(5, 0.5, "VSS", "dummy", "VSS")] + FOLD_CASCODES + [N(5, 0.5, "VSS", "dummy", "VSS"),
+                    N(3.5, 0.5, "vcn_low", "VCN", "VCN"), N(0.3, 0.13, "VSS", "PD", "pd_n"), N(0.3, 0.13, "VSS", "PD", "OUT")]
              + [M9] * 8,
              {"VSS": 0, "loadl": 1, "loadr": 2, "fold_l": 3, "stage1": 4, "VCN": 5, "vcn_low": 6, "pd_n": 7, "OUT": 8},
              {"VCN": 0, "PD": 1, "VBN": 2}),

@@ -10,8 +10,8 @@ sg13_lv_nmos at l = 1 um has an intrinsic gain of only about 25, which left the 
 far short of the 74 dB that the gain-error budget needs. OUT also sits at VREF (0.3 V), which
 rules out an NMOS cascode at the output. The first stage is now folded. The pair's drains land
 on the sources of NMOS cascodes over wide NMOS sinks, and a cascoded wide-swing PMOS mirror
-closes the stage. The second stage is a PMOS driver, which keeps the first-stage output near
-0.6 V, over an NMOS sink that stays in weak inversion at OUT.
+closes the stage. The second stage is a PMOS driver, which keeps the first-stage output a
+PMOS source-gate drop below VDD, over an NMOS sink that stays in weak inversion at OUT.
 
 ## Sinks out of saturation when hot
 
@@ -122,6 +122,65 @@ ff_hot on the extracted core with more than 17 dB of gain margin and one crossin
 ## Pair headroom at ff_hot
 
 The wider pair sits at a smaller source-gate drop, so its source-drain margin with the gates at
-ground came down at ff_hot from 58 mV to 24 mV (headroom bench, schematic). It is the tightest
-margin left. The pair keeps 234 mV at ss_cold and the load 71 mV at ff_hot, the two places where the
+ground came down at ff_hot from 58 mV to 24 mV (headroom bench, schematic). The pair keeps 234 mV at ss_cold and the load 71 mV at ff_hot, the two places where the
 architecture sets a 50 mV target.
+
+## Gain short at fast devices, 100 C and 1.08 V
+
+The constant-gm bias keeps the pair's gm, not its current. At fast devices, 100 C and fast
+passives it carries about 2.3 times its typical current (tail 115 uA against 49 uA at tt),
+so every device in strong inversion has about twice its typical saturation voltage. At 1.08 V
+the 24 um driver needed a 0.67 V source-gate drop for its 129 uA, which left the first-stage
+output at 0.41 to 0.44 V, and the NMOS cascode XM4C, whose source sits near 0.25 V, fell
+below saturation. The gain came out at 19.665 V/V on the nominal sample and 19.607 to 19.748
+V/V on ten samples (own rows gain_supply_nominal and gain_supply, `signoff sim
+signoff/sense.toml transfer --corner ff_hot` at b35bee8, extracted core). The sign-off corners
+pair fast devices with 1.32 V only, and the crossings record had run the gain row at that
+crossing on two mismatch samples, which read 19.709 and 19.714.
+
+The same operating points showed the mirror cascodes below saturation at every fast, hot
+corner, by up to 59 mV at 1.08 V and 91 mV at 1.32 V. VCP comes from a PMOS in triode
+(XM17), whose drop grew with the current faster than the mirror needed, so the mirror kept
+150 to 220 mV of margin there while its cascode had none.
+
+At that crossing the saturation voltages of the sink, the NMOS cascode, the PMOS cascode and
+the mirror add up to about 0.9 V of the 1.08 V, so the rest has to be shared out:
+
+* the NMOS cascodes have three times the W/L (15 um at l = 0.5 um in three fingers, against
+  10 um at 1 um), with their bias diode XM13 near their density, which lowers their
+  saturation voltage;
+* the mirror cascodes are three times wider (90 um in nine fingers), with XM16;
+* XM17 is 1.3 um wide instead of 0.7 um, so the mirror's drain drop falls from about 1.55 to
+  1.35 times its saturation voltage and its cascode gets a share at the fast, hot end;
+* the driver is 32 um in four fingers and runs at about the mirror's source-gate drop, so the
+  first-stage output follows the mirror's diode side and sits between the two cascodes'
+  limits at every corner.
+
+The NMOS cascodes were first made 30 um wide at l = 1 um. That met the gain as well, but it
+raised the power-down current at ff_hot from 1.46 to 1.77 uA (supply bench, extracted core,
+first CI run of c090e8e). In power-down the sinks and their cascodes, gates at ground, pass
+the leakage that XM18 and the mirror feed from VDD, and a wider cascode leaves the sink more
+drain voltage, which doubled the leakage of each branch to about 330 nA. At l = 0.5 um the
+cascode's higher threshold limits it again, at the same saturation voltage. The power-down
+current is now 1.61 uA, and the shorter cascode's lower output resistance costs 0.02 to
+0.03 V/V of gain (supply and transfer benches, extracted core).
+
+Margins (Vds less the model's saturation voltage, in mV) at fast devices, 100 C, fast passives
+and 1.08 V, with 2 mV and 18 mV on the shunt, from operating points of the transfer bench's
+circuit (schematic, a scratch deck outside the repository, before at b35bee8 and after with
+the final sizes):
+
+| Device | Before | After |
+|---|---|---|
+| First-stage output | 0.41 to 0.44 V | 0.47 to 0.50 V |
+| Sinks XM3, XM4 | 53 to 62 | 54 to 56 |
+| NMOS cascode XM3C | 30 | 78 |
+| NMOS cascode XM4C | -54 to -27 | 52 to 74 |
+| Mirror XM7, XM8 | 156 to 164 | 103 |
+| Mirror cascode XM7C | -59 | 31 |
+| Mirror cascode XM8C | -2 to 25 | 34 to 57 |
+
+Over tt, ss_cold, ff_hot and the four crossings of `make crossings`, the smallest margins in
+the same decks are now 16 mV for the mirror cascodes (ff_hot), 46 mV for the mirror (ss_cold),
+52 mV for the NMOS cascodes (the crossing above) and 35 mV for the sinks (ss_cold, 47 mV
+before). The headroom bench gives the pair 27.5 mV at ff_hot (24.3 mV before).
