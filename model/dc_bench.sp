@@ -120,10 +120,12 @@ end
 * calibration, loop open: OUT at either rail
 * The same wrong state shows here as OUT at ground with the + tap at VREF, which the rail test
 * alone let pass, so the tap must sit near ground and OUT on the rail that the code sets.
+* Source stepping alone failed at code 63 on the resized first stage (tt, one sample), and
+* found the point after spice3 gmin stepping, so these two points take both.
 foreach code 0 63
   reset
   option noinit
-  option gminsteps=0
+  option gminsteps=10
   alter vcal dc = high
   alter vopen dc = high
   let bits = $code

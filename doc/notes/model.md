@@ -160,13 +160,17 @@ tt,ss_cold,ff_hot`, extracted core), and the run at ff_hot sample 2 takes 43 s b
 2.7 min, since no point falls back to the transient. ff_hot sample 3 still finds ten points in a
 wrong state first and solves them again with gmin stepping, which the bench counts in retries.
 
-## Transfer sweep lost at ff_hot after the cascode resizing
+## Points lost after the first stage's resizing
 
-With the first stage's wider cascodes and driver (OTA design notes), the first CI run (clean
-clone of c090e8e) left model_dc unmeasured at ff_hot sample 2. The two compared sweeps ran one
-after the other without a reset, and the sweep at code 32 lost its first operating point:
-source stepping failed, and the transient fallback stopped with "timestep too small", so no
-figure was printed. Each of the two sweeps now starts from a reset, as the calibration points
-do. All nine runs then give figures, with dc_error_mv from 0.088 to 0.723 mV (`signoff sim
-signoff/sense.toml model`, extracted core), and `make model-params` writes the same parameters
-as before, since no parameter comes from these sweeps.
+With the first stage's wider cascodes and driver (OTA design notes), two CI runs left model_dc
+unmeasured on one of nine runs each. On the first (clean clone of c090e8e) the two compared
+sweeps ran one after the other without a reset, and the sweep at code 32 lost its first
+operating point at ff_hot sample 2: source stepping failed, and the transient fallback stopped
+with "timestep too small". Each sweep now starts from a reset, as the calibration points do.
+On the second (clean clone of 26cb0de) the open-loop point at code 63 failed the same way at tt
+sample 2, and also when it ran first in a session, so it is no history effect. With spice3 gmin
+stepping ahead of source stepping (gminsteps=10), gmin stepping itself failed but left a state
+from which source stepping found the point, so both open-loop points now take both. All nine
+runs then give figures, with dc_error_mv from 0.092 to 0.815 mV (`signoff sim
+signoff/sense.toml model`, extracted core). The parameters that `make model-params` writes move
+only in the swing figures, by less than 2 uV.
