@@ -4,6 +4,8 @@ import argparse
 import csv
 import os
 import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import matplotlib
@@ -16,6 +18,8 @@ CONFIG = "signoff/sense.toml"
 RUNS = ROOT / "build" / "curves"
 OUT = ROOT / "doc" / "curves"
 CORNERS = ("tt", "ss_cold", "ff_hot")
+SUPPLY = {corner["name"]: corner["vdd"]
+          for corner in tomllib.loads((ROOT / "signoff" / "sense.limits.toml").read_text())["corner"]}
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
 # control lines added to each bench's own deck, which signoff has already assembled
@@ -29,35 +33,46 @@ EXTRA = {
 
 def simulate(bench, corners, jobs, replot=False):
     """Run the bench through signoff, then again with the curve lines; return each corner's columns."""
-    folder = RUNS / bench
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return dict(zip(corners, pool.map(lambda corner: simulate_corner(bench, corner, replot), corners)))
+
+
+def simulate_corner(bench, corner, replot):
+    # Each corner runs alone at its own supply, so that a bench whose rows set the supply
+    # (the gain at both ends of the range) still gives one run at the corner itself.
+    folder = RUNS / bench / corner
     if replot:
-        return {corner: columns(folder / "spec" / bench / corner / "curve.txt") for corner in corners}
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0",
-               "--out", str(folder), "-j", str(jobs)]
+        return columns(only_run(folder, bench) / "curve.txt")
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"vdd={SUPPLY[corner]}",
+               "--samples", "0", "--out", str(folder), "-j", "1"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise RuntimeError(f"{' '.join(command)} exited {done.returncode}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    curves = {}
-    for corner in corners:
-        run = folder / "spec" / bench / corner
-        deck = (run / "run.sp").read_text()
-        lines = "set num_threads=1\n" + EXTRA[bench]
-        if "\n.endc" in deck.lower():
-            position = deck.lower().rindex("\n.endc")
-            deck = deck[:position] + "\n" + lines + deck[position:]
-        else:
-            position = deck.lower().rindex("\n.end")
-            deck = deck[:position] + "\n.control\nrun\n" + lines + "\n.endc" + deck[position:]
-        (run / "curve.sp").write_text(deck)
-        (run / "curve.txt").unlink(missing_ok=True)
-        # the kit's OSDI models load from the start-up file that signoff wrote for its run
-        environment = os.environ | {"SPICE_USERINIT_DIR": str(folder / "spice")}
-        result = subprocess.run(["ngspice", "-b", "curve.sp"], cwd=run, env=environment, capture_output=True, text=True)
-        errors = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith("Error")]
-        if result.returncode != 0 or errors or not (run / "curve.txt").exists():
-            raise RuntimeError(f"{run / 'curve.sp'}: ngspice exited {result.returncode} {errors[:2]}")
-        curves[corner] = columns(run / "curve.txt")
-    return curves
+    run = only_run(folder, bench)
+    deck = (run / "run.sp").read_text()
+    lines = "set num_threads=1\n" + EXTRA[bench]
+    if "\n.endc" in deck.lower():
+        position = deck.lower().rindex("\n.endc")
+        deck = deck[:position] + "\n" + lines + deck[position:]
+    else:
+        position = deck.lower().rindex("\n.end")
+        deck = deck[:position] + "\n.control\nrun\n" + lines + "\n.endc" + deck[position:]
+    (run / "curve.sp").write_text(deck)
+    (run / "curve.txt").unlink(missing_ok=True)
+    # the kit's OSDI models load from the start-up file that signoff wrote for its run
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder / "spice")}
+    result = subprocess.run(["ngspice", "-b", "curve.sp"], cwd=run, env=environment, capture_output=True, text=True)
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith("Error")]
+    if result.returncode != 0 or errors or not (run / "curve.txt").exists():
+        raise RuntimeError(f"{run / 'curve.sp'}: ngspice exited {result.returncode} {errors[:2]}")
+    return columns(run / "curve.txt")
+
+
+def only_run(folder, bench):
+    runs = sorted(path for path in (folder / "spec" / bench).iterdir() if path.is_dir())
+    if len(runs) != 1:
+        raise RuntimeError(f"{folder}: {len(runs)} runs of {bench}, one expected")
+    return runs[0]
 
 
 def columns(path):
