@@ -432,8 +432,9 @@ Curves
 
 The curves are drawn by doc/curves.py (``make curves``), which runs each bench through
 signoff at the nominal sample of every corner and adds its own output lines. The offset
-histograms come from the two long records, on the transistors (Calibrated offset record) and
-on the model (Model calibration record).
+histograms come from the two long records, on the transistors (Calibrated offset record, made
+before the first stage was resized for the gain at fast devices, 100 C and 1.08 V) and on the
+model (Model calibration record).
 
 .. figure:: curves/transfer.png
 
@@ -472,16 +473,21 @@ on the model (Model calibration record).
 Known limits
 ------------
 
-The first of these stands in signoff/pending with its figures, and each of them in the design
-review table or the design notes.
+The first two of these stand in signoff/pending with their figures, and each of them in the
+design review table or the design notes.
 
 * The calibrated offset meets 250 uV on every transistor sample and model draw, but its
-  abs(mean) + 3 sigma is above 250 uV, because half-LSB quantisation spreads it evenly over
-  about +-140 uV (Calibrated offset record, Model offset record). A finer last step is the
-  fix.
+  abs(mean) + 3 sigma is above 250 uV at every corner of the transistor record and at ff_hot in
+  the model record, because half-LSB quantisation spreads it evenly over about +-140 uV
+  (Calibrated offset record, Model offset record). A finer last step is the fix.
+* The trim DAC's mid-scale DNL with mismatch reads up to 0.118 LSB at ss_cold against the
+  project's own 0.1 LSB. Its unit sigma is about 0.8%, twice the budget, which puts the 3 sigma
+  DNL near 0.18 LSB (trim DAC design notes). The unary top segments of the trim's second
+  version are the fix.
 * With the code held from one end of the temperature range to the other, the offset reads up
   to 247.4 uV, 2.6 uV inside the limit (Drift record). A background re-trim is the fix.
-* The input pair keeps 24 mV of saturation margin at ff_hot with its gates at ground, the
-  smallest headroom in the core (OTA design notes).
+* The input pair keeps 27.5 mV of saturation margin at ff_hot with its gates at ground,
+  and 12.0 mV at fast devices, 100 C and 1.08 V (Crossings of the ranges). The mirror
+  cascodes keep 16 mV at ff_hot (OTA design notes).
 * After a PD pulse the MSB is decided 2.0 to 2.5 us after PD falls, while the wake-up row
   allows 3 us (LV-1).

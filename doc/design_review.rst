@@ -460,3 +460,22 @@ Findings of the review of version 2
        Cc three times its area and CF 0.3 pF (OTA design notes).
      - noise row at tt, phase_margin, loop_gain_margin and loop_crossings on the
        extracted core
+
+Findings of the crossings on the nominal sample
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - Gain 19.665 V/V at ff, 100 C and 1.08 V, where the crossings ran two samples
+       only.
+     - serious
+     - Wider cascodes, driver and XM17 (OTA design notes).
+     - rows gain_supply and gain_supply_nominal, nominal rows in ``make crossings``

@@ -46,49 +46,59 @@ device lines from the tables in sizing/tables (see the document Sizing by invers
 
 ## Results
 
-The datasheet (Current-sense front end) gives every row at every corner
-with its source, the block interfaces and the main curves. The short version below comes from
-the whole sign-off run that `.ci/run` made on a clean clone of commit 2a8ea5b with an empty
-HOME (17.8 minutes for all of CI on 8 cores). "Extracted core" means the amplifier core
-extracted from its layout (capacitance only) with the other blocks as schematics, and ranges
-are over the mismatch samples of each corner.
+The datasheet (Current-sense front end) gives every row at every corner with its source, the
+block interfaces and the main curves. The short version below comes from the whole sign-off run
+that `.ci/run` made on a clean clone of commit f313280 with an empty HOME (28.4 minutes for all
+of CI on 8 cores, 174 CPU-minutes). "Extracted core" means the amplifier core extracted from
+its layout (capacitance only) with the other blocks as schematics, and ranges are over the
+mismatch samples of each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Met |
 |---|---|---|---|---|---|---|
-| Calibrated input offset, whole circuit with the SAR logic | at most 250 uV | 14.2 to 67.9 | 5.7 to 97.7 | 10.3 to 97.4 | extracted core | yes |
+| Calibrated input offset, whole circuit with the SAR logic | at most 250 uV | 6.7 to 150.4 | 29.9 to 112.1 | 0.4 to 94.5 | extracted core | yes |
 | DONE after the start of a 1 us supply ramp | at most 20 us | 14.5 | 15.5 | 14.5 | extracted core | yes |
-| Gain, 10 samples | 19.7 to 20.3 | 19.88 to 19.99 | 19.89 to 19.99 | 19.86 to 19.97 | extracted core | yes |
-| Wake-up to 1% of final | at most 3 us | 0.99 | 1.93 | 1.14 | extracted core | yes |
-| Loop phase margin, 2 pF on OUT (double injection) | at least 55 deg | 67.9 | 72.3 | 62.1 | extracted core | yes |
-| Loop gain margin (own row) | at least 10 dB | 17.5 | 17.2 | 18.3 | extracted core | yes |
+| Gain, 10 samples | 19.7 to 20.3 | 19.92 to 19.97 | 19.92 to 19.97 | 19.88 to 19.94 | extracted core | yes |
+| Gain at 1.08 and 1.32 V, nominal and 10 samples (own rows) | 19.7 to 20.3 | | | 19.84 to 19.94 | extracted core | yes |
+| Wake-up to 1% of final | at most 3 us | 1.17 | 1.91 | 1.13 | extracted core | yes |
+| Loop phase margin, 2 pF on OUT (double injection) | at least 55 deg | 68.4 | 72.8 | 62.7 | extracted core | yes |
+| Loop gain margin (own row) | at least 10 dB | 18.0 | 17.7 | 18.7 | extracted core | yes |
 | Loop 0 dB crossings up to 1 GHz (own row) | at most 1 | 1 | 1 | 1 | extracted core | yes |
 | Tail current from 1.08 to 1.32 V (own row) | at most 1% | 0.71 | 0.74 | 0.92 | extracted core | yes |
-| Active supply current | at most 360 uA | 194.8 | | | extracted core | yes |
-| Power-down current, VDD and VREF, logic included | at most 2 uA | | | 1.46 | extracted core | yes |
-| Model against transistors, DC transfer, 3 samples | at most 1 mV | 0.37 to 0.43 | 0.59 to 0.69 | 0.10 to 0.12 | model against the extracted core | yes |
+| Active supply current | at most 360 uA | 194.6 | | | extracted core | yes |
+| Power-down current, VDD and VREF, logic included | at most 2 uA | | | 1.61 | extracted core | yes |
+| Model against transistors, DC transfer, 3 samples | at most 1 mV | 0.26 to 0.51 | 0.41 to 0.82 | 0.09 to 0.16 | model against the extracted core | yes |
 | SAR testbench around the model, failed checks | 0 | 0 | | | model with the RTL | yes |
 | Reset test, unknown outputs | 0 | 0 | | | RTL and gate netlist | yes |
 | Routed logic, setup and hold slack, slow and fast with 5% derate | at least 0 ns | 399.3 and 0.139 | | | routed gate netlist | yes |
 | Routed logic, routing and DRC violations | 0 | 0 | | | routed gate netlist | yes |
-| Input-referred noise (stretch) | at most 30 uV | 26.0 | | | extracted core | yes |
-| PSRR at 100 kHz (stretch) | at least 40 dB | 50.2 | 47.0 | 54.7 | extracted core | yes |
-| Mid-scale DNL with mismatch (own row) | at most 0.1 LSB | 0.014 to 0.064 | 0.010 to 0.074 | 0.004 to 0.052 | extracted core | yes |
+| Input-referred noise (stretch) | at most 30 uV | 25.9 | | | extracted core | yes |
+| PSRR at 100 kHz (stretch) | at least 40 dB | 50.4 | 47.1 | 55.0 | extracted core | yes |
+| Mid-scale DNL with mismatch (own row) | at most 0.1 LSB | 0.028 to 0.101 | 0.043 to 0.118 | 0.008 to 0.082 | extracted core | no, pending |
 
-The four planted faults (the bias start-up device left open, the feedback arm one unit
-short, one DAC unit drawn on the wrong bit line, and PD left out of the logic's abort) were
-each caught in the same run. Both runs, of signoff/sense.toml and signoff/core.toml, end
-SIGNOFF PASS. The drawn core is 166.9 um by 109.9 um, with no DRC violation and an LVS match.
+The four planted faults (the bias start-up device left open, the feedback arm one unit short,
+one DAC unit drawn on the wrong bit line, and PD left out of the logic's abort) were each
+caught in the same run. The run of signoff/core.toml ends SIGNOFF PASS. The run of
+signoff/sense.toml ends SIGNOFF OPEN, because the mid-scale DNL row is missed and stands in
+signoff/pending. The DAC has not changed, but the resized first stage changed the extracted
+core's device order and with it the mismatch draws. The DAC's unit sigma is about 0.8%, twice
+its budget, so the DNL's 3 sigma is near 0.18 LSB at ss_cold and the six-sample row had been
+met by its earlier draws (trim DAC design notes). The drawn core is 166.9 um by 109.9 um, with
+no DRC violation and an LVS match.
 
 Records outside CI are written up in their own documents: the crossings of the ranges, the
 calibrated offset over 30 transistor samples a corner and over 100 model draws a corner, the
-whole circuit after a 100 us ramp and after a PD pulse, the offset with the trim code held
-from one end of the temperature range to the other, and the trim step over VREF. Every row
-holds at the eight crossings (`make crossings`). The trim step holds its window for VREF from
-0.2952 to 0.3105 V (`make vref-window` at 8934896). With the code held from one end of the
-temperature range to the other the offset reads at most 247.4 uV (`make drift-record` at
-8934896). The tail of the calibrated offset distribution, abs(mean) + 3 sigma of 265.6 to
-282.9 uV over 30 samples a corner (`make offset-record` at 8934896), stands in signoff/pending
-with its figures.
+whole circuit after a 100 us ramp and after a PD pulse, the offset with the trim code held from
+one end of the temperature range to the other, and the trim step over VREF. Every row holds at
+the eight crossings, on the nominal sample and on the first two mismatch samples where a row
+takes samples (`make crossings` at f313280). The model record was made again on the resized
+first stage (`make model-record` on the parameters of `make model-params` and the spreads of
+the sign-off run above). The transistor records were made before the first stage's cascodes and
+driver were resized for the gain at fast devices, 100 C and 1.08 V, and have not been run
+again. The trim step holds its window for VREF from 0.2952 to 0.3105 V (`make vref-window` at
+8934896). With the code held from one end of the temperature range to the other the offset
+reads at most 247.4 uV (`make drift-record` at 8934896). The tail of the calibrated offset
+distribution, abs(mean) + 3 sigma of 265.6 to 282.9 uV over 30 samples a corner
+(`make offset-record` at 8934896), stands in signoff/pending with its figures.
 
 ## Tools
 

@@ -35,15 +35,16 @@ and is labelled on it. Metal5 and TopMetal1 are used only at the capacitor's pla
 |---|---|---|
 | Input pair XM1/XM2 | 18 of 12 um x 1 um each | ABBAABBAABBAABBAAB over the same with A and B exchanged, a dummy at each end of both rows |
 | Sinks XM3/XM4 | 10 of 6 um x 2 um each | ABBA five times in one row, a dummy at each end |
-| Folding cascodes XM3C/XM4C | 2 of 5 um x 1 um each | ABBA, a dummy at each end |
+| Folding cascodes XM3C/XM4C | 3 of 5 um x 0.5 um each | ABBAAB, a dummy at each end |
 | Mirror XM7/XM8 | 2 of 10 um x 2 um each | ABBA, a dummy at each end |
-| Mirror cascodes XM7C/XM8C | 3 of 10 um x 0.5 um each | ABBAAB, a dummy at each end |
+| Mirror cascodes XM7C/XM8C | 9 of 10 um x 0.5 um each | ABBAABBAABBAABBAAB, a dummy at each end |
 | Tail XM5 and its cascode XM5C | 10 of 8 um x 2 um and 10 of 12 um x 0.5 um | one row, XM5 then XM5C |
 | DAC units | 65 active, 40 dummies | the slot table below |
 
 Each pair device has one finger in every column of the two rows and nine in each row, so both
-share one centroid in x and y. The mirror cascodes have three fingers a side, which cannot
-share a centroid in one row, so their centroids lie a third of a finger pitch (0.6 um) apart.
+share one centroid in x and y. The folding cascodes have three fingers a side and the mirror
+cascodes nine, odd counts that cannot share a centroid in one row, so their centroids lie a
+third (0.6 um) and a ninth (0.2 um) of a finger pitch apart.
 Dummy fingers have gate, source and drain on their own rail (VDD or VSS). All the OTA's PMOS
 share one n-well at VDD, tied at both ends of every row and by the lines above the pair rows.
 The fingers merge into the schematic's widths in LVS.
@@ -56,10 +57,11 @@ units share one gate sheet, and one Metal4 line joins the five sheets to PDAC.
 
 ## Results
 
-All figures are from the layout of commit 6090f67.
+All figures are from the layout of commit 26cb0de, in the run of signoff/core.toml that
+`.ci/run` made on a clean clone of it.
 
 `signoff run signoff/core.toml` ends SIGNOFF PASS. DRC prints "no violation" and LVS "121
-devices and 16 ports match", with core.area_um2 = 18337 and core.wiring_fF = 1271. The planted
+devices and 16 ports match", with core.area_um2 = 18337 and core.wiring_fF = 1345. The planted
 fault tests/faults/layout_bit5_unit_on_bit4.patch, which turns the top-left bit-5 slot into a
 bit-4 slot, is caught by lvs: "Xdac/Xbit5/... is sg13_lv_pmos W=32 L=20 in the schematic and
 W=31 L=20 in the layout; Xdac/Xbit4/... W=16 ... and W=17". The same run gives the loop on the
@@ -67,19 +69,19 @@ extracted core:
 
 | Corner | Phase margin (deg) | Gain margin (dB) | 0 dB crossings |
 |---|---|---|---|
-| tt | 67.91 | 17.49 | 1 |
-| ss_cold | 72.28 | 17.16 | 1 |
-| ff_hot | 62.12 | 18.33 | 1 |
+| tt | 68.39 | 17.99 | 1 |
+| ss_cold | 72.75 | 17.66 | 1 |
+| ff_hot | 62.66 | 18.67 | 1 |
 
-`signoff sim signoff/core.toml loop --corner tt --schematic` prints pm_deg = 68.66 and
-gm_db = 17.55, so the wiring costs 0.75 degrees at tt. `make rules` passes with
+`signoff sim signoff/core.toml loop --corner tt --schematic` prints pm_deg = 69.17 and
+gm_db = 18.08, so the wiring costs 0.78 degrees at tt. `make rules` passes with
 lu_b_um = 10.260.
 
-Summing the C elements of build/extracted/core.spice that touch each net
-(`awk -v n=loadl '/^C/ && ($2==n || $3==n) {s+=$4} END {print s*1e15}' build/extracted/core.spice`)
-gives 169 fF on loadl, 142 fF on loadr, 59 fF on OUT, 77 fF on xota_stage1 and 126 fF on
-xota_tail. Of this, 63 fF lies between loadl and loadr, whose lanes run side by side across
-the pair rows, the sinks row and the steering row.
+Summing the C elements of the extracted core netlist that touch each net
+(`awk -v n=loadl '/^C/ && ($2==n || $3==n) {s+=$4} END {print s*1e15}'` on
+build/signoff/core/netlists/core.spice) gives 175 fF on loadl, 149 fF on loadr, 63 fF on OUT,
+93 fF on xota_stage1 and 130 fF on xota_tail. Of this, 66 fF lies between loadl and loadr,
+whose lanes run side by side across the pair rows, the sinks row and the steering row.
 
 ## Failures met on the way
 

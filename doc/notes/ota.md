@@ -116,8 +116,9 @@ about the tap's capacitance over 20, and the margin moves about 10 degrees for e
 | 14 um square | 69.0 | 63.2 | 17.8 dB |
 | 16.5 um square | 80.0 | 74.0 | 15.4 dB |
 
-CF is now 14 um square, about 0.3 pF, which gives 67.9, 72.3 and 62.1 degrees at tt, ss_cold and
-ff_hot on the extracted core with more than 17 dB of gain margin and one crossing.
+CF is now 14 um square, about 0.3 pF, which gave 67.9, 72.3 and 62.1 degrees at tt, ss_cold and
+ff_hot on the extracted core (sign-off run of 2a8ea5b) with more than 17 dB of gain margin and
+one crossing.
 
 ## Pair headroom at ff_hot
 
@@ -183,4 +184,5 @@ the final sizes):
 Over tt, ss_cold, ff_hot and the four crossings of `make crossings`, the smallest margins in
 the same decks are now 16 mV for the mirror cascodes (ff_hot), 46 mV for the mirror (ss_cold),
 52 mV for the NMOS cascodes (the crossing above) and 35 mV for the sinks (ss_cold, 47 mV
-before). The headroom bench gives the pair 27.5 mV at ff_hot (24.3 mV before).
+before). The headroom bench gives the pair 27.5 mV at ff_hot (24.3 mV before), and 12.0 mV at
+fast devices, 100 C and 1.08 V (6.8 mV before, `make crossings` at f313280).

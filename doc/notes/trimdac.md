@@ -102,3 +102,16 @@ With the units at three times the current, the mid-scale DNL over six samples ca
 0.0635 LSB at tt (trim bench, extracted core), 0.069 LSB at ss_cold and 0.043 LSB at ff_hot
 (schematic core), inside the 0.1 LSB row at every corner. Note that the samples are new draws,
 since the bias and reference gained devices ahead of the DAC in the netlist.
+
+## Mid-scale DNL after the first stage's resizing
+
+The first stage's cascodes and driver changed their finger counts in the drawn core (OTA design
+notes), so the extracted core draws new mismatch samples again. The DNL row then read 0.101 LSB
+at tt and 0.110 and 0.118 LSB at ss_cold on three of its 18 samples (sign-off run of f313280,
+extracted core). The DAC itself is unchanged, and the same 12 schematic samples at ss_cold give 0.0047 to
+0.121 LSB on the circuit of 39d9401 and on the resized one alike, so the row had been met by its
+earlier draws. The rms of those 12 samples is 0.061 LSB. The mid-scale step weighs 63 units, so
+that is a unit sigma of about 0.8% against the 0.4% of the budget, and a 3 sigma DNL near
+0.18 LSB. The six samples a corner of the sign-off run give 0.066, 0.079 and 0.051 LSB rms at tt,
+ss_cold and ff_hot. The row stands in signoff/pending. The unary top segments of the trim's
+second version, which halve the carry's mismatch, are the fix.
