@@ -378,10 +378,15 @@ DP12, DN6 = P(12, 1, "VDD", "dummy", "VDD"), N(6, 2, "VSS", "dummy", "VSS")
 # The second pair row is the first with A and B exchanged, so each device has one finger in
 # every column and nine in each row.
 PAIR = "ABBAABBAABBAABBAAB"
-PAIR_A = [A1 if k == "A" else B2 for k in PAIR]
-PAIR_B = [B2 if k == "A" else A1 for k in PAIR]
-MIRROR_CASCODES = [C7 if k == "A" else C8 for k in PAIR]
-FOLD_CASCODES = [A3C if k == "A" else B4C for k in PAIR[:6]]
+
+
+def interleave(a, b, fingers=len(PAIR)):
+    """fingers of a and b in the pair's ABBA order"""
+    return [a if k == "A" else b for k in PAIR[:fingers]]
+
+
+PAIR_A, PAIR_B = interleave(A1, B2), interleave(B2, A1)
+MIRROR_CASCODES, FOLD_CASCODES = interleave(C7, C8), interleave(A3C, B4C, 6)
 PAIR_SD, PAIR_G = {"VDD": 0, "tail": 1, "loadl": 2, "loadr": 3, "OUT": 4}, {"INN": 0, "INP": 1, "stage1": 2}
 STACKS = [  # x (None: right of the channel), then rows: name, fingers, source/drain lanes, gate lanes
     (3.0, [("PC", [P(10, 2, "VDD", "dummy", "VDD"), M7, M8, M8, M7, P(10, 2, "VDD", "dummy", "VDD"), GAP,
