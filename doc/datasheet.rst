@@ -484,8 +484,9 @@ design review table or the design notes.
   project's own 0.1 LSB. Its unit sigma is about 0.8%, twice the budget, which puts the 3 sigma
   DNL near 0.18 LSB (trim DAC design notes). The unary top segments of the trim's second
   version are the fix.
-* With the code held from one end of the temperature range to the other, the offset reads up
-  to 247.4 uV, 2.6 uV inside the limit (Drift record). A background re-trim is the fix.
+* With the code held from one end of the temperature range to the other, the offset can
+  exceed 250 uV, and the drift record's 247.4 uV on five samples at 1.2 V is no bound (Drift
+  record). A background re-trim is the fix.
 * The input pair keeps 27.5 mV of saturation margin at ff_hot with its gates at ground,
   and 12.0 mV at fast devices, 100 C and 1.08 V (Crossings of the ranges). The mirror
   cascodes keep 16 mV at ff_hot (OTA design notes).

@@ -460,6 +460,12 @@ Findings of the review of version 2
        Cc three times its area and CF 0.3 pF (OTA design notes).
      - noise row at tt, phase_margin, loop_gain_margin and loop_crossings on the
        extracted core
+   * - V2-6
+     - The README and datasheet gave the drift record's 247.4 uV, five samples a process
+       at 1.2 V, as the held code's bound.
+     - minor
+     - Both say the offset can exceed 250 uV.
+     - none; the background re-trim
 
 Findings of the crossings on the nominal sample
 -----------------------------------------------

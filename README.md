@@ -95,10 +95,11 @@ first stage (`make model-record` on the parameters of `make model-params` and th
 the sign-off run above). The transistor records were made before the first stage's cascodes and
 driver were resized for the gain at fast devices, 100 C and 1.08 V, and have not been run
 again. The trim step holds its window for VREF from 0.2952 to 0.3105 V (`make vref-window` at
-8934896). With the code held from one end of the temperature range to the other the offset
-reads at most 247.4 uV (`make drift-record` at 8934896). The tail of the calibrated offset
-distribution, abs(mean) + 3 sigma of 265.6 to 282.9 uV over 30 samples a corner
-(`make offset-record` at 8934896), stands in signoff/pending with its figures.
+8934896). With the code held from one end of the temperature range to the other, the offset
+can exceed 250 uV. The drift record reads up to 247.4 uV on its five samples a process at 1.2 V
+(`make drift-record` at 8934896). The tail of the calibrated offset distribution, abs(mean) + 3
+sigma of 265.6 to 282.9 uV over 30 samples a corner (`make offset-record` at 8934896), stands in
+signoff/pending with its figures.
 
 ## Tools
 
